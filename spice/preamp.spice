@@ -1,0 +1,94 @@
+* ----------------------------------------------------------------------------
+* preamp.spice             20 dB capacitive-feedback microphone preamplifier
+* ----------------------------------------------------------------------------
+
+.subckt preamp AVDD AVSS IN OUT RST VBP VBPC VBN VBNC VREF
+
+* ============================================================================
+* Amplifier
+* ============================================================================
+
+XOTA   AVDD AVSS VREF SUM OUT VBP VBPC VBNC ota
+
+* input capacitor, thirty units
+* Separate 15 x 15 um units (about 0.47 pF) for a common-centroid array.
+* Bottom plates face the driven nodes to keep their parasitic off SUM.
+XCI0   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI1   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI2   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI3   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI4   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI5   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI6   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI7   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI8   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI9   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI10  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI11  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI12  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI13  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI14  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI15  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI16  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI17  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI18  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI19  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI20  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI21  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI22  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI23  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI24  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI25  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI26  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI27  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI28  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCI29  SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+
+* feedback capacitor, three units
+* Three units rather than one because the zero-bias junctions on SUM reach
+* about 3.5 pS at 70 C, which with a single unit puts the high-pass corner
+* near 1 Hz.
+XCF0   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCF1   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCF2   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+
+* ============================================================================
+* DC feedback
+* ============================================================================
+
+* output follower, 50 nA
+* 50 um2 and long, so its Vgs tracks the replica in the bias block and
+* varies little over the corners
+XMF    FD   OUT  FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
+* drain level shift
+* Narrow and long, so the follower drain sits near the drain voltage of the
+* diode-connected replica and DIBL does not offset OUT from VCMP. W=0.42 is
+* avoided at L=20 because that nfet bin returns NaN at zero bias at ss.
+XMFD   AVDD AVDD FD   AVSS  sky130_fd_pr__nfet_01v8 W=0.5    L=20 as=0.145   ad=0.145   ps=1.58   pd=1.58
+* follower sink, copy of the bias master
+* 1 % wider than the master because it runs at a lower drain voltage
+XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1    L=8    as=2.349   ad=2.349   ps=16.78  pd=16.78
+
+* pseudo-resistor
+* Two pfets back to back with the gates on the middle node. One of them is
+* always at Vsg = 0, so the current stays at its leakage level for either
+* polarity and a large output swing cannot pump charge onto SUM. Both
+* n-wells sit on FOL, so the diffusion on SUM is at zero bias at rest.
+XMR1   MID  MID  SUM  FOL   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+XMR2   MID  MID  FOL  FOL   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+
+* fast-start switch, closed while RST is high
+* A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used
+* with its body on FOL (to be drawn in a deep n-well) for zero bias on SUM.
+* Minimum size keeps the charge injected at release near 0.3 fC.
+XMSW   SUM  RST  FOL  FOL   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+
+* wire load estimate, removed after extraction
+C_wire_SUM  SUM  AVSS 3f
+C_wire_FOL  FOL  AVSS 2f
+C_wire_FD   FD   AVSS 1f
+C_wire_MID  MID  AVSS 1f
+C_wire_OUT  OUT  AVSS 5f
+C_wire_IN   IN   AVSS 3f
+
+.ends preamp

@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------------
+# test_measure.py                  known answers for the bench figures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def write_table(path, names, columns):
+    """A table in the form wrdata writes with wr_singlescale and wr_vecnames."""
+    header, data = [], []
+    for name, values in zip(names, columns):
+        if numpy.iscomplexobj(values):
+            header += [name, name]
+            data += [values.real, values.imag]
+        else:
+            header.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        numpy.savetxt(handle, numpy.column_stack(data))
+    return str(path)
+
+
+def clock(time, period=20e-6, high=1.8):
+    return numpy.where((time % period) < period / 2, high, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+
+def test_crossings_tell_rise_from_fall():
+    time = numpy.linspace(0, 1, 100001)
+    value = numpy.sin(2 * math.pi * 2 * time + 0.1)
+    rise, fall = (2 * math.pi - 0.1) / (4 * math.pi), (math.pi - 0.1) / (4 * math.pi)
+    assert numpy.allclose(measure.crossings(time, value, 0.0, "rise"), [rise, rise + 0.5], atol=1e-4)
+    assert numpy.allclose(measure.crossings(time, value, 0.0, "fall"), [fall, fall + 0.5], atol=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.0, "both")
+
+
+def test_logic_word_is_twos_complement():
+    time = numpy.array([0.0, 1.0])
+    table = {f"v(code{bit})": numpy.full(2, 1.8 * ((0b11110110 >> bit) & 1)) for bit in range(8)}
+    assert measure.logic_word(table, "code", 8, time, [0.5], 0.9)[0] == -10
+    table = {f"v(code{bit})": numpy.full(2, 1.8 * ((0b00001010 >> bit) & 1)) for bit in range(8)}
+    assert measure.logic_word(table, "code", 8, time, [0.5], 0.9)[0] == 10
+
+
+# ----------------------------------------------------------------------------
+# Skew
+# ----------------------------------------------------------------------------
+
+def channel(time, delay, offset):
+    """An inverting channel of gain 10 with a pure delay and an output offset."""
+    return 0.9 + offset - 10 * 0.01 * numpy.sin(2 * math.pi * 150 * (time - delay))
+
+
+def skew_table(path, delay_a, delay_b):
+    time = numpy.linspace(0, 20e-3, 400001)
+    source = 0.01 * numpy.sin(2 * math.pi * 150 * time)
+    columns = [time, source, source, channel(time, delay_a, 0.004), channel(time, delay_b, -0.003), numpy.full_like(time, 0.9)]
+    return write_table(path, ["time", "v(mic_a)", "v(mic_b)", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+
+
+def figures(pairs):
+    return {name: value for name, value in pairs}
+
+
+def test_skew_known_delays_both_orders(tmp_path):
+    found = figures(measure.skew_us(measure.read_table(skew_table(tmp_path / "a.txt", 5e-6, 2e-6)), 6.7e-3))
+    assert found["delay_a_us"] == pytest.approx(5.0, abs=0.05)
+    assert found["delay_b_us"] == pytest.approx(2.0, abs=0.05)
+    assert found["skew_us"] == pytest.approx(3.0, abs=0.05)
+    found = figures(measure.skew_us(measure.read_table(skew_table(tmp_path / "b.txt", 2e-6, 5e-6)), 6.7e-3))
+    assert found["skew_us"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_offset_does_not_move_the_mean_delay(tmp_path):
+    time = numpy.linspace(0, 20e-3, 400001)
+    source = 0.01 * numpy.sin(2 * math.pi * 150 * time)
+    shifted = measure.channel_delay(time, source, channel(time, 4e-6, 0.02), numpy.full_like(time, 0.9), 6.7e-3)
+    assert shifted == pytest.approx(4e-6, abs=0.05e-6)
+
+
+# ----------------------------------------------------------------------------
+# Offset
+# ----------------------------------------------------------------------------
+
+def offset_table(path, trip_a, trip_b):
+    time = numpy.linspace(0, 5e-3, 500001)
+    ramp = numpy.interp(time, [0, 0.5e-3, 1.5e-3, 3.5e-3, 5e-3], [0, 0, -8e-3, 8e-3, -4e-3])
+    clk = clock(time)
+    edges = numpy.floor(time / 20e-6) * 20e-6
+    held = numpy.interp(edges, time, ramp)
+    columns = [time, clk, ramp, ramp, numpy.where(held > trip_a, 0.0, 1.8), numpy.where(held > trip_b, 0.0, 1.8)]
+    return write_table(path, ["time", "v(clk)", "v(mic_a)", "v(mic_b)", "v(sign_a)", "v(sign_b)"], columns)
+
+
+def test_offset_known_trip_points_both_signs(tmp_path):
+    found = figures(measure.offsets_mv(measure.read_table(offset_table(tmp_path / "a.txt", 1.3e-3, -2.1e-3)), 0.9, 0.6e-3))
+    assert found["offset_a_mv"] == pytest.approx(1.3, abs=0.1)
+    assert found["offset_b_mv"] == pytest.approx(-2.1, abs=0.1)
+    found = figures(measure.offsets_mv(measure.read_table(offset_table(tmp_path / "b.txt", -2.1e-3, 1.3e-3)), 0.9, 0.6e-3))
+    assert found["offset_a_mv"] == pytest.approx(-2.1, abs=0.1)
+
+
+def test_offset_without_a_flip_fails(tmp_path):
+    table = measure.read_table(offset_table(tmp_path / "a.txt", 20e-3, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.offsets_mv(table, 0.9, 0.6e-3)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def settle_table(path, tau_a, tau_b):
+    time = numpy.linspace(0, 30e-3, 30001)
+    reference = numpy.full_like(time, 0.9)
+    columns = [time, reference + 0.5 * numpy.exp(-time / tau_a), reference - 0.5 * numpy.exp(-time / tau_b), reference]
+    return write_table(path, ["time", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+
+
+def test_settle_takes_the_slower_channel_both_orders(tmp_path):
+    expected = 2e-3 * math.log(0.5 / 0.02) * 1e3
+    for name, taus in (("a.txt", (2e-3, 0.5e-3)), ("b.txt", (0.5e-3, 2e-3))):
+        found = figures(measure.settle_ms(measure.read_table(settle_table(tmp_path / name, *taus)), 0.02))
+        assert found["settle_ms"] == pytest.approx(expected, abs=0.01)
+
+
+def test_settle_never_reached_fails(tmp_path):
+    table = measure.read_table(settle_table(tmp_path / "a.txt", 100e-3, 1e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_ms(table, 0.02)
+
+
+# ----------------------------------------------------------------------------
+# Loop code and accumulator
+# ----------------------------------------------------------------------------
+
+def word_table(path, prefix, width, words):
+    """One word a clock period, changing on the falling edge as the logic does."""
+    period = 20e-6
+    time = numpy.arange(0, len(words) * period, period / 20)
+    index = numpy.minimum(((time + period / 2) // period).astype(int), len(words) - 1)
+    values = numpy.array(words)[index] & ((1 << width) - 1)
+    names, columns = ["time", "v(clk)"], [time, clock(time, period)]
+    for bit in range(width):
+        names.append(f"v({prefix}{bit})")
+        columns.append(1.8 * ((values >> bit) & 1))
+    return write_table(path, names, columns)
+
+
+def test_code_error_known_mean(tmp_path):
+    words = [0] * 500 + [9, 11, 10, 10] * 100
+    found = figures(measure.code_error(measure.read_table(word_table(tmp_path / "a.txt", "code", 8, words)), 0.9, 10, 5e-3))
+    assert found["mean_code"] == pytest.approx(10.0, abs=0.05)
+    assert found["code_error"] == pytest.approx(0.0, abs=0.05)
+    words = [0] * 500 + [-10, -11] * 200
+    found = figures(measure.code_error(measure.read_table(word_table(tmp_path / "b.txt", "code", 8, words)), 0.9, 10, 5e-3))
+    assert found["mean_code"] == pytest.approx(-10.5, abs=0.05)
+    assert found["code_error"] == pytest.approx(20.5, abs=0.05)
+
+
+def test_code_trace_follows_the_word(tmp_path):
+    words = list(range(-5, 45))
+    found = measure.code_trace(measure.read_table(word_table(tmp_path / "a.txt", "code", 8, words)), 0.9, 100e-6)
+    assert [value for _, value in found[:3]] == [1, 6, 11]
+    assert found[0][0] == "code_at_0.1ms"
+
+
+def test_net_update_sign(tmp_path):
+    words = [0, 0, 4, 8, 7, 12, 13]
+    found = figures(measure.net_update(measure.read_table(word_table(tmp_path / "a.txt", "acc", 10, words)), 0.9, 0.0))
+    assert found["net_update_lsb"] == 13
+    words = [0, 0, -4, -9, -200]
+    found = figures(measure.net_update(measure.read_table(word_table(tmp_path / "b.txt", "acc", 10, words)), 0.9, 0.0))
+    assert found["net_update_lsb"] == -200
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def test_phase_margin_of_a_known_two_pole_loop():
+    frequency = numpy.logspace(0, 8, 801)
+    loop = two_pole(frequency, 1000.0, 100.0, 200e3)
+    closed = -10 * loop / (1 + loop)
+    unity, margin = measure.phase_margin(frequency, closed, 1e3)
+    omega = 2 * math.pi * unity
+    exact = 180 - math.degrees(math.atan(omega / (2 * math.pi * 100)) + math.atan(omega / (2 * math.pi * 200e3)))
+    assert abs(abs(two_pole(unity, 1000.0, 100.0, 200e3)) - 1) < 0.02
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert 50 < margin < 70
+
+
+def test_phase_margin_needs_a_complex_response():
+    frequency = numpy.logspace(0, 6, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, numpy.ones(61), 1e3)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_table_fails(tmp_path):
+    assert measure.main(["skew", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(xdut.outa)\n0 1\n1e-6 banana\n")
+    assert measure.main(["settle", str(path)]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_table(tmp_path / "short.txt", ["time", "v(xdut.outa)"], [numpy.arange(3.0), numpy.zeros(3)])
+    assert measure.main(["settle", path]) == 1
+
+
+def test_logic_figure_without_threshold_fails(tmp_path):
+    path = word_table(tmp_path / "a.txt", "code", 8, [1, 2, 3])
+    assert measure.main(["lock", path]) == 1
