@@ -32,7 +32,9 @@ let out_dc_a_mv = 1e3 * (v(xdut.outa) - v(xdut.vcmp))
 let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))
 let vref_v = v(xdut.vref)
 let vcmp_v = v(xdut.vcmp)
-print out_dc_a_mv out_dc_b_mv vref_v vcmp_v
+let tail_vsd_a_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpa.xota.cs))
+let tail_vsd_b_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpb.xota.cs))
+print out_dc_a_mv out_dc_b_mv vref_v vcmp_v tail_vsd_a_mv tail_vsd_b_mv
 
 ac dec 20 1e-4 1e6
 let gain_a = vdb(xdut.outa) - vdb(mic_a)

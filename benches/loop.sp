@@ -33,6 +33,9 @@ Clb     SIGN_B 0       10f
 set wr_singlescale
 set wr_vecnames
 op
+let out_dc_a_mv = 1e3 * (v(xdut.outa) - v(xdut.vcmp))
+let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))
+print out_dc_a_mv out_dc_b_mv
 ac dec 100 100 100e6
 wrdata loop.txt v(xdut.outa) v(mic_a) v(xdut.outb) v(mic_b)
 .endc

@@ -30,6 +30,9 @@ Clb     SIGN_B 0       10f
 
 .control
 op
+let out_dc_a_mv = 1e3 * (v(xdut.outa) - v(xdut.vcmp))
+let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))
+print out_dc_a_mv out_dc_b_mv
 
 * channel A, then B, each against its comparator reference
 noise v(xdut.outa, xdut.vcmp) Va dec 20 60 500

@@ -34,8 +34,8 @@ Clb     SIGN_B 0       10f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+save v(clk) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 tran 1u 30m 0 5u uic
-wrdata startup.txt v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+wrdata startup.txt v(clk) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 .endc
 .end

@@ -21,7 +21,7 @@ XMPS   VBP   AVDD  IREF  AVSS  sky130_fd_pr__nfet_01v8 W=1    L=1  as=0.29   ad=
 * Narrow and long, so its Vsg exceeds a unit cascode by the drain headroom
 * of the mirror devices
 XMPC   VBPC  VBPC  AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8  as=0.145  ad=0.145  ps=1.58   pd=1.58
-* 50 nA sink, copy of the follower sink
+* 50 nA sink from VBN
 XMN4   VBPC  VBN   AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=8    L=8  as=2.32   ad=2.32   ps=16.58  pd=16.58
 
 * start-up
@@ -63,11 +63,13 @@ XMN2   VBNC  VBNC  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=
 * VREF diode, 100 nA
 * Very wide for a Vgs near 0.3 V, 100 um2 for low flicker noise. VREF is
 * referenced to AVSS so a supply step does not reach the preamp outputs.
-XMN3   VREF  VREF  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=200  L=0.5 as=58    ad=58     ps=400.58 pd=400.58
-* follower replica, same device, current and source voltage as the preamp followers
-XMR    VCMP  VCMP  VREF  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN3   VREF  VREF  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=200  L=0.5 as=58   ad=58     ps=400.58 pd=400.58
+* follower replica
+* Same device, current and source voltage as the preamp followers, and
+* 50 um2 so its flicker noise on VCMP stays low
+XMR    VCMP  VCMP  VREF  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16 ad=1.16   ps=8.58   pd=8.58
 * kickback reservoir
-* 0.1 pF against about 0.8 MOhm puts the corner near 2 MHz
+* 0.1 pF puts the corner near 0.5 MHz, so kickback settles within 2 us
 XCCMP  VCMP  AVSS  sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * wire load estimate, removed after extraction

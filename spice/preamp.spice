@@ -10,7 +10,7 @@
 
 XOTA   AVDD AVSS VREF SUM OUT VBP VBPC VBNC ota
 
-* input capacitor, thirty units
+* input capacitor, thirty units for a gain of 10 with three feedback units
 * Separate 15 x 15 um units (about 0.47 pF) for a common-centroid array.
 * Bottom plates face the driven nodes to keep their parasitic off SUM.
 XCI0   SUM  IN   sky130_fd_pr__cap_mim_m3_1 W=15 L=15
@@ -64,30 +64,43 @@ XMF    FD   OUT  FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1
 * Narrow and long, so the follower drain sits near the drain voltage of the
 * diode-connected replica and DIBL does not offset OUT from VCMP. W=0.42 is
 * avoided at L=20 because that nfet bin returns NaN at zero bias at ss.
-XMFD   AVDD AVDD FD   AVSS  sky130_fd_pr__nfet_01v8 W=0.5    L=20 as=0.145   ad=0.145   ps=1.58   pd=1.58
+XMFD   AVDD AVDD FD   AVSS  sky130_fd_pr__nfet_01v8 W=0.5  L=20   as=0.145  ad=0.145  ps=1.58   pd=1.58
 * follower sink, copy of the bias master
 * 1 % wider than the master because it runs at a lower drain voltage
-XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1    L=8    as=2.349   ad=2.349   ps=16.78  pd=16.78
+XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1  L=8    as=2.349  ad=2.349  ps=16.78  pd=16.78
 
-* pseudo-resistor
-* Two pfets back to back with the gates on the middle node. One of them is
-* always at Vsg = 0, so the current stays at its leakage level for either
-* polarity and a large output swing cannot pump charge onto SUM. Both
-* n-wells sit on FOL, so the diffusion on SUM is at zero bias at rest.
-XMR1   MID  MID  SUM  FOL   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
-XMR2   MID  MID  FOL  FOL   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+* pseudo-resistor, pfet pair
+* Two pfets back to back with the gates on MID. One of them always sits at
+* Vsg = 0, so the current stays at leakage level for either polarity and the
+* feedback resistance is far above 1 TOhm. MID follows the higher of SUM and
+* FOL, so the n-well on MID never forward-biases the diffusion on SUM. With
+* the wells on FOL, a 0.5 V output swing forward-biases the SUM junctions
+* every cycle and at 70 C shifts the output 0.15 V below VCMP.
+XMR1   MID  MID  SUM  MID   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+XMR2   MID  MID  FOL  MID   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+
+* pseudo-resistor, nfet pair
+* Mirror image of the pfet pair. MIDN follows the lower of SUM and FOL and
+* biases the p-well (deep n-well on FOL), so the nfet diffusions on SUM are
+* never forward-biased either. Long, so its leakage at ff_hot stays well
+* under the junction conductance. W=0.42 is avoided at L=20 because that
+* nfet bin returns NaN at zero bias at ss.
+XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.5  L=20   as=0.0609 ad=0.145  ps=0.71   pd=1.58
+XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.5  L=20   as=0.145  ad=0.145  ps=1.58   pd=1.58
 
 * fast-start switch, closed while RST is high
-* A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used
-* with its body on FOL (to be drawn in a deep n-well) for zero bias on SUM.
-* Minimum size keeps the charge injected at release near 0.3 fC.
-XMSW   SUM  RST  FOL  FOL   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+* A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used,
+* in the p-well of the nfet pair. It shares its SUM diffusion with XMN1, so
+* each carries half of it. Minimum size keeps the charge injected at
+* release under 1 mV at the output.
+XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.0609 ps=1.42   pd=0.71
 
 * wire load estimate, removed after extraction
 C_wire_SUM  SUM  AVSS 3f
 C_wire_FOL  FOL  AVSS 2f
 C_wire_FD   FD   AVSS 1f
 C_wire_MID  MID  AVSS 1f
+C_wire_MIDN MIDN AVSS 1f
 C_wire_OUT  OUT  AVSS 5f
 C_wire_IN   IN   AVSS 3f
 

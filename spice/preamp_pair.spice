@@ -5,7 +5,7 @@
 .subckt preamp_pair AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF
 
 * reset driver
-* Minimum inverter, it only drives two switch gates
+* Minimum inverter, it only drives two switch gates.
 XMIP   RST  RST_N AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMIN   RST  RST_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -15,6 +15,7 @@ XPB    AVDD AVSS INB OUTB RST VBP VBPC VBN VBNC VREF preamp
 
 * wire load estimate, removed after extraction
 C_wire_RST   RST   AVSS 5f
+C_wire_RST_N RST_N AVSS 2f
 C_wire_VREF  VREF  AVSS 5f
 C_wire_VBP   VBP   AVSS 5f
 C_wire_VBPC  VBPC  AVSS 5f

@@ -127,24 +127,72 @@ def test_offset_without_a_flip_fails(tmp_path):
 # Start-up
 # ----------------------------------------------------------------------------
 
-def settle_table(path, tau_a, tau_b):
-    time = numpy.linspace(0, 30e-3, 30001)
+def settle_table(path, tau_a, tau_b, kick=0.0):
+    """Two outputs settling from 0.5 V away, with a kickback spike of kick
+    volts in the 2 us after every rising clock edge."""
+    time = numpy.linspace(0, 30e-3, 300001)
     reference = numpy.full_like(time, 0.9)
-    columns = [time, reference + 0.5 * numpy.exp(-time / tau_a), reference - 0.5 * numpy.exp(-time / tau_b), reference]
-    return write_table(path, ["time", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+    spike = numpy.where(((time % 20e-6) > 0.2e-6) & ((time % 20e-6) < 2.2e-6), kick, 0.0)
+    columns = [time, clock(time), reference + 0.5 * numpy.exp(-time / tau_a) + spike,
+               reference - 0.5 * numpy.exp(-time / tau_b) - spike, reference]
+    return write_table(path, ["time", "v(clk)", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
 
 
 def test_settle_takes_the_slower_channel_both_orders(tmp_path):
     expected = 2e-3 * math.log(0.5 / 0.02) * 1e3
     for name, taus in (("a.txt", (2e-3, 0.5e-3)), ("b.txt", (0.5e-3, 2e-3))):
-        found = figures(measure.settle_ms(measure.read_table(settle_table(tmp_path / name, *taus)), 0.02))
-        assert found["settle_ms"] == pytest.approx(expected, abs=0.01)
+        found = figures(measure.settle_ms(measure.read_table(settle_table(tmp_path / name, *taus)), 0.02, 0.9))
+        assert found["settle_ms"] == pytest.approx(expected, abs=0.03)
+
+
+def test_settle_ignores_kickback_after_the_edge(tmp_path):
+    expected = 2e-3 * math.log(0.5 / 0.02) * 1e3
+    found = figures(measure.settle_ms(measure.read_table(settle_table(tmp_path / "a.txt", 2e-3, 0.5e-3, 0.05)), 0.02, 0.9))
+    assert found["settle_ms"] == pytest.approx(expected, abs=0.03)
 
 
 def test_settle_never_reached_fails(tmp_path):
     table = measure.read_table(settle_table(tmp_path / "a.txt", 100e-3, 1e-3))
     with pytest.raises(measure.MeasureError):
-        measure.settle_ms(table, 0.02)
+        measure.settle_ms(table, 0.02, 0.9)
+
+
+# ----------------------------------------------------------------------------
+# Supply step and loud burst
+# ----------------------------------------------------------------------------
+
+def supply_table(path, move_a, move_b, ripple_a, ripple_b):
+    time = numpy.linspace(0, 10e-3, 100001)
+    reference = 0.9 + numpy.where(time > 7e-3, -0.05, 0.0)
+    bump = numpy.where(time > 7e-3, numpy.exp(-(time - 7e-3) / 0.2e-3), 0.0)
+    wave = numpy.where((time > 1e-3) & (time < 6e-3), numpy.sin(2 * math.pi * 1e3 * time), 0.0)
+    columns = [time, reference - 0.01 + move_a * bump + ripple_a / 2 * wave,
+               reference + 0.004 + move_b * bump + ripple_b / 2 * wave, reference]
+    return write_table(path, ["time", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+
+
+def test_supply_step_and_ripple_worst_of_both_orders(tmp_path):
+    for name, values in (("a.txt", (0.03, -0.01, 0.004, 0.002)), ("b.txt", (-0.01, 0.03, 0.002, 0.004))):
+        table = measure.read_table(supply_table(tmp_path / name, *values))
+        found = figures(measure.supply_steps(table, 7e-3, 2e-3, 1e-3))
+        assert found["step_error_mv"] == pytest.approx(30.0, abs=0.3)
+        assert found["ripple_mvpp"] == pytest.approx(4.0, abs=0.1)
+
+
+def burst_table(path, shift_a, shift_b):
+    time = numpy.linspace(0, 0.1, 100001)
+    wave = 0.025 * numpy.sin(2 * math.pi * 60 * time)
+    columns = [time, 0.9 + shift_a + wave, 0.9 + shift_b - wave, numpy.full_like(time, 0.9)]
+    return write_table(path, ["time", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+
+
+def test_burst_shift_known_means_both_orders(tmp_path):
+    for name, shifts in (("a.txt", (0.03, -0.005)), ("b.txt", (-0.005, 0.03))):
+        found = figures(measure.burst_shift(measure.read_table(burst_table(tmp_path / name, *shifts)), 0.1 - 1 / 60))
+        assert found["shift_mv"] == pytest.approx(30.0, abs=0.3)
+        assert found["swing_a_mv"] == pytest.approx(25.0, abs=0.3)
+    found = figures(measure.burst_shift(measure.read_table(burst_table(tmp_path / "c.txt", -0.03, 0.0)), 0.1 - 1 / 60))
+    assert found["shift_a_mv"] == pytest.approx(-30.0, abs=0.3)
 
 
 # ----------------------------------------------------------------------------
@@ -229,12 +277,12 @@ def test_missing_table_fails(tmp_path):
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text("time v(xdut.outa)\n0 1\n1e-6 banana\n")
-    assert measure.main(["settle", str(path)]) == 1
+    assert measure.main(["settle", str(path), "--supply", "1.8"]) == 1
 
 
 def test_missing_column_fails(tmp_path):
     path = write_table(tmp_path / "short.txt", ["time", "v(xdut.outa)"], [numpy.arange(3.0), numpy.zeros(3)])
-    assert measure.main(["settle", path]) == 1
+    assert measure.main(["settle", path, "--supply", "1.8"]) == 1
 
 
 def test_logic_figure_without_threshold_fails(tmp_path):

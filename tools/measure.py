@@ -151,18 +151,65 @@ def offsets_mv(table, threshold, start):
             for name in ("a", "b")]
 
 
-def settle_ms(table, band):
-    """Time after which both outputs stay within band of their reference."""
+def settle_ms(table, band, threshold):
+    """Time after which both outputs stay within band of their reference,
+    read 0.2 us before every rising clock edge, where the comparators sample
+    them. The kickback that follows each edge is left out."""
     time = column(table, "time")
+    edges = crossings(time, column(table, "v(clk)"), threshold, "rise") - 0.2e-6
+    edges = edges[edges >= time[0]]
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
     last = 0.0
     for name in ("a", "b"):
-        error = numpy.abs(column(table, f"v(xdut.out{name})") - column(table, "v(xdut.vcmp)"))
+        error = numpy.abs(sample(time, column(table, f"v(xdut.out{name})") - column(table, "v(xdut.vcmp)"), edges))
         if error[-1] > band:
-            raise MeasureError(f"output {name} is {error[-1] * 1e3:.1f} mV from its reference at the end")
+            raise MeasureError(f"output {name} is {error[-1] * 1e3:.1f} mV from its reference at the last edge")
         outside = numpy.nonzero(error > band)[0]
         if len(outside):
-            last = max(last, time[min(outside[-1] + 1, len(time) - 1)])
+            last = max(last, edges[outside[-1] + 1])
     return [("settle_ms", last * 1e3)]
+
+
+def output_errors(table):
+    time = column(table, "time")
+    reference = column(table, "v(xdut.vcmp)")
+    return time, {name: column(table, f"v(xdut.out{name})") - reference for name in ("a", "b")}
+
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start} s and {stop} s")
+    return inside
+
+
+def supply_steps(table, step, settle, ripple_start):
+    """Worst move of either output against its reference in the settle
+    seconds after a supply step at step, from its level just before, and the
+    worst peak-to-peak of either under supply ripple from ripple_start to the
+    step."""
+    time, errors = output_errors(table)
+    after, ripple = window(time, step, step + settle), window(time, ripple_start, step - 50e-6)
+    moves, spans = [], []
+    for error in errors.values():
+        level = sample(time, error, step - 50e-6)
+        moves.append(numpy.max(numpy.abs(error[after] - level)))
+        spans.append(numpy.ptp(error[ripple]))
+    return [("step_error_mv", 1e3 * max(moves)), ("ripple_mvpp", 1e3 * max(spans))]
+
+
+def burst_shift(table, start):
+    """Worst mean of either output against its reference from start to the
+    end, with the half swing there for comparison."""
+    time, errors = output_errors(table)
+    inside = window(time, start, time[-1])
+    figures = []
+    for name, error in errors.items():
+        mean = numpy.trapezoid(error[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        figures += [(f"swing_{name}_mv", 1e3 * numpy.ptp(error[inside]) / 2), (f"shift_{name}_mv", 1e3 * mean)]
+    worst = max(abs(value) for name, value in figures if name.startswith("shift"))
+    return figures + [("shift_mv", worst)]
 
 
 def code_samples(table, threshold, prefix, width, start):
@@ -240,7 +287,7 @@ def margins(table, reference_hz):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["skew", "offset", "settle", "lock", "update", "loop", "trace"])
+    parser.add_argument("figure", choices=["skew", "offset", "settle", "lock", "update", "loop", "trace", "supply", "burst"])
     parser.add_argument("table")
     parser.add_argument("--supply", type=float, help="logic supply in volts, read at half its value")
     parser.add_argument("--start", type=float, default=0.0, help="seconds before which nothing is read")
@@ -248,22 +295,26 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=0.0, help="expected code")
     parser.add_argument("--window", type=float, default=5e-3, help="seconds averaged at the end")
     parser.add_argument("--reference", type=float, default=1e3, help="frequency of the ideal gain")
-    parser.add_argument("--step", type=float, default=1e-3, help="seconds between trace points")
+    parser.add_argument("--step", type=float, default=1e-3, help="seconds between trace points, or the supply step's time")
+    parser.add_argument("--settle", type=float, default=2e-3, help="seconds read after the supply step")
+    parser.add_argument("--ripple", type=float, default=0.0, help="start of the supply ripple in seconds")
     args = parser.parse_args(argv)
 
     try:
         table = read_table(args.table)
-        if args.figure in ("offset", "lock", "update", "trace") and not args.supply:
+        if args.figure in ("offset", "lock", "update", "trace", "settle") and not args.supply:
             raise MeasureError("this figure needs --supply")
         threshold = args.supply / 2 if args.supply else None
         figures = {
             "skew": lambda: skew_us(table, args.start),
             "offset": lambda: offsets_mv(table, threshold, args.start),
-            "settle": lambda: settle_ms(table, args.band),
+            "settle": lambda: settle_ms(table, args.band, threshold),
             "lock": lambda: code_error(table, threshold, args.target, args.window),
             "update": lambda: net_update(table, threshold, args.start),
             "loop": lambda: margins(table, args.reference),
             "trace": lambda: code_trace(table, threshold, args.step),
+            "supply": lambda: supply_steps(table, args.step, args.settle, args.ripple),
+            "burst": lambda: burst_shift(table, args.start),
         }[args.figure]()
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
