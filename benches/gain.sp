@@ -45,11 +45,8 @@ let level_a = gain_a_db - 3
 let level_b = gain_b_db - 3
 meas ac corner_a_hz when gain_a = $&level_a rise=1
 meas ac corner_b_hz when gain_b = $&level_b rise=1
-meas ac bandwidth_a when gain_a = $&level_a fall=1 from=1e3
-meas ac bandwidth_b when gain_b = $&level_b fall=1 from=1e3
-let bandwidth_a_khz = bandwidth_a / 1e3
-let bandwidth_b_khz = bandwidth_b / 1e3
-print bandwidth_a_khz bandwidth_b_khz
+meas ac bandwidth_a_hz when gain_a = $&level_a fall=1 from=1e3
+meas ac bandwidth_b_hz when gain_b = $&level_b fall=1 from=1e3
 
 * one figure per channel, both judged
 let gain_db = gain_a_db

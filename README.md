@@ -1,0 +1,87 @@
+# powder-lag
+
+powder-lag is a two-channel polarity-coincidence time-delay-to-digital converter for SKY130. It amplifies two microphone signals by 20 dB, reduces each to its sign in a latched comparator, and turns the delay between the two sign streams into a signed 8-bit code of 20 us a step, updated at 50 kS/s. The loop is the polarity-coincidence loop of "An Ultra-Low-Power Polarity-Coincidence Feedback Time-Delay-to-Digital Converter for Sound-Source Localization" (IEEE JSSC, 2020), Sections II and III. It lets an always-on microcontroller find the side of an approaching vehicle without waking its core.
+
+With one signal on both channels the code equals the programmed delay, so any skew between the channels reads directly as a code error in test mode.
+
+## 1 Block diagram
+
+```
+         TEST
+MIC_A ──┬──[TG dummy]────────────► preamp A ──► comparator A ──┐ SIGN_A
+        └──[TG test]──┐            │  ▲ VREF       ▲ VCMP, CLK↑  │
+MIC_B ─────[TG normal]┴──────────► preamp B ──► comparator B ──┤ SIGN_B
+                                   │  ▲                          ▼
+IREF ──► bias ──► VBP VBPC VBN VBNC VREF VCMP    loop logic (CLK↓) ──► CODE[7:0]
+                                                   ▲ RST_N TEST PDEL[4:0] GSEL[1:0]
+```
+
+VREF is referred to AVSS, so a step or ripple on AVDD does not reach the preamp outputs through their non-inverting gain. Each comparator compares its preamp output with VCMP, a replica of the preamp's quiescent output level.
+
+## 2 Pins
+
+The IP has the following pins. Digital inputs are static except CLK and RST_N.
+
+| Pin | Direction | Description |
+|---|---|---|
+| AVDD, AVSS | supply | Analog supply, 1.62 to 1.98 V |
+| DVDD, DVSS | supply | Logic supply, same range as AVDD |
+| MIC_A, MIC_B | analog in | Microphone signals, 5 to 100 mVpp, 60 to 500 Hz, 1 kOhm source |
+| IREF | analog | 100 nA drawn out of the pin by the host's reference |
+| CLK | in | 50 kHz. Comparators decide on the rising edge, the logic samples on the falling edge |
+| RST_N | in | Active low. Clears the loop (code preloaded to 0) and closes each preamp's fast-start switch. Release it with the inputs quiet |
+| TEST | in | Test mode. Channel B takes MIC_A, and PDEL is added to channel B's chain |
+| PDEL[4:0] | in | Programmed delay, two's complement, -16 to +15 codes |
+| GSEL[1:0] | in | Loop attenuation G. 00 gives 1, 01 gives 2, 10 and 11 give 4 |
+| CODE[7:0] | out | Delay code, two's complement, positive when MIC_B lags MIC_A. Saturates at +127 and -128 (-127 at G = 1) |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 Design
+
+The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, on the PDK's pfet_01v8, nfet_01v8 and cap_mim_m3_1. Each device carries its junction areas and perimeters, and each net an estimated wire load, until the block is drawn.
+
+| Block | File | Description |
+|---|---|---|
+| bias | `spice/bias.spice` | Cascoded PMOS mirror from IREF, VREF from a replica referred to AVSS, VCMP from VREF through a replica of the preamp's follower |
+| ota | `spice/ota.spice` | Current-mirror OTA, pfet_01v8 input pair, 0.5 uA tail, cascoded output branches |
+| preamp | `spice/preamp.spice` | Capacitive-feedback preamp of 20 dB, DC feedback through an NMOS follower and a symmetric pseudo-resistor, fast-start switch |
+| preamp_pair | `spice/preamp_pair.spice` | Two preamps and their reset driver, the matched pair that is drawn as one layout |
+| comparator | `spice/comparator.spice` | StrongARM latch with NAND SR latch and output buffer, referred to VCMP |
+| testmux | `spice/testmux.spice` | Transmission gates with break-before-make control, a matching dummy on channel A |
+| powder_lag | `spice/powder_lag.spice` | Top level of the analog front end |
+| pcc_loop | `rtl/pcc_loop.sv` | Polarity-coincidence loop: delay chains, XNOR mixers, accumulator, rounding and saturation |
+| pcc_cosim | `rtl/pcc_cosim.sv` | Wrapper that runs the loop in ngspice through d_cosim and Verilator |
+
+## 5 Verification
+
+Every row of the specification has a bench in `benches/`, a plain ngspice deck. The sign-off tool runs them at the four corners (tt at 1.80 V and 27 C, ss at 1.62 V and 0 C and 70 C, ff at 1.98 V and 70 C) and with 30 fixed-seed mismatch samples where matching matters. Figures that need more than one ngspice measure are computed by `tools/measure.py` from the tables the decks write, and `tests/test_measure.py` checks every such figure against known answers.
+
+| Bench | Rows | Stimulus |
+|---|---|---|
+| `gain.sp` | gain | AC from 0.1 mHz, both channels, 1 kOhm sources. Also prints the high-pass corner, the bandwidth, out - VCMP and each tail's Vsd |
+| `noise.sp` | noise | .noise of out - VCMP, referred to the input, 60 to 500 Hz. Also prints the noise of VREF and VCMP |
+| `loop.sp` | stability | Closed-loop AC response, from which the loop gain is derived |
+| `skew.sp` | skew | 150 Hz, 20 mVpp on both inputs, started at the release of RST_N |
+| `offset.sp` | offset_a, offset_b | Slow ramp of both inputs through zero and back, comparators clocked |
+| `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 30 ms in all, clock running |
+| `power.sp` | power | Whole front end, clock and tone running, 2 ms |
+| `update.sp` | update | Whole circuit with the loop in d_cosim, 5 ms, 400 Hz, MIC_B 400 us late, G = 1 |
+| `lock.sp` | lock | Whole circuit, test mode, 397 Hz, PDEL = +10, G = 1, 15 ms, mean code of the last 5 ms |
+| `supply.sp` | supply_step, supply_ripple | 5 mVpp of 100 Hz on AVDD, then a 50 mV drop in 10 us |
+| `burst.sp` | burst | Three periods of 100 mVpp at 60 Hz, then 5 mVpp |
+
+The benches feed signals and clocks through 1 kOhm with real edges, load each block with its next stage, and start tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static.
+
+## 6 Set-up
+
+The project needs the `signoff` command, the sign-off tool of this workplace, together with ngspice 45, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+```
+make demo    # whole circuit in test mode at tt, PDEL = +10, printing the code as it settles
+make test    # builds the loop library, runs the measurement tests and signoff run, prints signoff/pending
+```
+
+`.ci/run` installs the Python packages it needs and calls `make test`. The design review and its coverage are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
