@@ -35,6 +35,10 @@ let vcmp_v = v(xdut.vcmp)
 let tail_vsd_a_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpa.xota.cs))
 let tail_vsd_b_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpb.xota.cs))
 print out_dc_a_mv out_dc_b_mv vref_v vcmp_v tail_vsd_a_mv tail_vsd_b_mv
+let out_dc_mv = out_dc_a_mv
+print out_dc_mv
+let out_dc_mv = out_dc_b_mv
+print out_dc_mv
 
 ac dec 20 1e-4 1e6
 let gain_a = vdb(xdut.outa) - vdb(mic_a)
