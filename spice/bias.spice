@@ -68,9 +68,12 @@ XMN3   VREF  VREF  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=200  L=0.5 as=58   ad=5
 * Same device, current and source voltage as the preamp followers, and
 * 50 um2 so its flicker noise on VCMP stays low
 XMR    VCMP  VCMP  VREF  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16 ad=1.16   ps=8.58   pd=8.58
-* kickback reservoir
-* 0.1 pF puts the corner near 0.5 MHz, so kickback settles within 2 us
-XCCMP  VCMP  AVSS  sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* kickback reservoir, ten preamp units
+* Both comparators kick VCMP while the preamp output that they compare it
+* with sits on a far lower impedance. With 0.1 pF here the channel tripped
+* 2.9 mV off at its input. 4.6 pF puts the corner near 50 kHz, still far
+* above the audio band and settled within 20 us of a supply ramp.
+XCCMP  VCMP  AVSS  sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=10
 
 * wire load estimate, removed after extraction
 C_wire_VBP   VBP   AVSS 3f
