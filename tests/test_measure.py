@@ -65,12 +65,16 @@ def test_logic_word_is_twos_complement():
 
 def channel(time, delay, offset):
     """An inverting channel of gain 10 with a pure delay and an output offset."""
-    return 0.9 + offset - 10 * 0.01 * numpy.sin(2 * math.pi * 150 * (time - delay))
+    return 0.9 + offset - 10 * 0.01 * numpy.sin(2 * math.pi * 150 * (time - 0.1e-3 - delay))
 
 
 def skew_table(path, delay_a, delay_b):
+    """The tone starts at 0.1 ms, with a few small glitches on the inputs at
+    that instant as the release of reset gives them."""
     time = numpy.linspace(0, 20e-3, 400001)
-    source = 0.01 * numpy.sin(2 * math.pi * 150 * time)
+    source = numpy.where(time > 0.1e-3, 0.01 * numpy.sin(2 * math.pi * 150 * (time - 0.1e-3)), 0.0)
+    glitch = (time > 0.09e-3) & (time < 0.1e-3)
+    source[glitch] = 1e-5 * numpy.sin(2 * math.pi * 300e3 * time[glitch])
     columns = [time, source, source, channel(time, delay_a, 0.004), channel(time, delay_b, -0.003), numpy.full_like(time, 0.9)]
     return write_table(path, ["time", "v(mic_a)", "v(mic_b)", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
 
@@ -80,18 +84,18 @@ def figures(pairs):
 
 
 def test_skew_known_delays_both_orders(tmp_path):
-    found = figures(measure.skew_us(measure.read_table(skew_table(tmp_path / "a.txt", 5e-6, 2e-6)), 6.7e-3))
+    found = figures(measure.skew_us(measure.read_table(skew_table(tmp_path / "a.txt", 5e-6, 2e-6)), 1e-3, 1 / 150))
     assert found["delay_a_us"] == pytest.approx(5.0, abs=0.05)
     assert found["delay_b_us"] == pytest.approx(2.0, abs=0.05)
     assert found["skew_us"] == pytest.approx(3.0, abs=0.05)
-    found = figures(measure.skew_us(measure.read_table(skew_table(tmp_path / "b.txt", 2e-6, 5e-6)), 6.7e-3))
+    found = figures(measure.skew_us(measure.read_table(skew_table(tmp_path / "b.txt", 2e-6, 5e-6)), 1e-3, 1 / 150))
     assert found["skew_us"] == pytest.approx(-3.0, abs=0.05)
 
 
 def test_offset_does_not_move_the_mean_delay(tmp_path):
     time = numpy.linspace(0, 20e-3, 400001)
-    source = 0.01 * numpy.sin(2 * math.pi * 150 * time)
-    shifted = measure.channel_delay(time, source, channel(time, 4e-6, 0.02), numpy.full_like(time, 0.9), 6.7e-3)
+    source = 0.01 * numpy.sin(2 * math.pi * 150 * (time - 0.1e-3))
+    shifted = measure.channel_delay(time, source, channel(time, 4e-6, 0.02), numpy.full_like(time, 0.9), 6.7e-3, 1 / 150)
     assert shifted == pytest.approx(4e-6, abs=0.05e-6)
 
 

@@ -93,11 +93,12 @@ def logic_word(table, prefix, width, time, when, threshold):
 # Figures
 # ----------------------------------------------------------------------------
 
-def channel_delay(time, source, output, reference, start):
+def channel_delay(time, source, output, reference, start, period):
     """Delay of an inverting channel, averaged over its rising and falling
     zero crossings after start. An output rise answers the nearest input
     fall, which an offset may place after it. Edges with no partner within a
-    quarter period, at the ends of the record, are left out."""
+    quarter of the tone's period, such as glitches at the release of reset,
+    are left out."""
     delays = []
     for out_edge, in_edge in (("rise", "fall"), ("fall", "rise")):
         inputs = crossings(time, source, 0.0, in_edge)
@@ -105,12 +106,9 @@ def channel_delay(time, source, output, reference, start):
         outputs = outputs[outputs >= start]
         if len(inputs) == 0 or len(outputs) == 0:
             raise MeasureError(f"no {in_edge} of the input or {out_edge} of the output after {start} s")
-        if len(inputs) < 2:
-            raise MeasureError(f"fewer than two {in_edge} edges of the input")
-        quarter = numpy.median(numpy.diff(inputs)) / 4
         for moment in outputs:
             delay = moment - inputs[numpy.argmin(numpy.abs(inputs - moment))]
-            if abs(delay) < quarter:
+            if abs(delay) < period / 4:
                 delays.append((delay, out_edge))
     rises = [delay for delay, edge in delays if edge == "rise"]
     falls = [delay for delay, edge in delays if edge == "fall"]
@@ -119,24 +117,25 @@ def channel_delay(time, source, output, reference, start):
     return (numpy.mean(rises) + numpy.mean(falls)) / 2
 
 
-def skew_us(table, start):
+def skew_us(table, start, period):
     time = column(table, "time")
-    delay_a = channel_delay(time, column(table, "v(mic_a)"), column(table, "v(xdut.outa)"), column(table, "v(xdut.vcmp)"), start)
-    delay_b = channel_delay(time, column(table, "v(mic_b)"), column(table, "v(xdut.outb)"), column(table, "v(xdut.vcmp)"), start)
+    delay_a = channel_delay(time, column(table, "v(mic_a)"), column(table, "v(xdut.outa)"), column(table, "v(xdut.vcmp)"), start, period)
+    delay_b = channel_delay(time, column(table, "v(mic_b)"), column(table, "v(xdut.outb)"), column(table, "v(xdut.vcmp)"), start, period)
     return [("delay_a_us", delay_a * 1e6), ("delay_b_us", delay_b * 1e6), ("skew_us", (delay_a - delay_b) * 1e6)]
 
 
 def trip_point(time, source, decision, clock, threshold, start):
     """Input level at which an inverting channel's decision flips. Each flip
-    is placed midway between the input at the clock edge that made it and at
-    the edge before. Rising and falling ramps are averaged, so a lag of the
-    channel cancels."""
+    is placed midway between the input just before the clock edge that made
+    it and just before the edge before, clear of the kickback that follows
+    an edge. Rising and falling ramps are averaged, so a lag or hysteresis
+    of the channel cancels."""
     edges = crossings(time, clock, threshold, "rise")
     edges = edges[edges >= start]
     if len(edges) < 3:
         raise MeasureError("fewer than three clock edges after the start")
     level = sample(time, decision, edges + 0.45 * numpy.min(numpy.diff(edges))) > threshold
-    value = sample(time, source, edges)
+    value = sample(time, source, edges - 0.2e-6)
     flips = numpy.nonzero(level[1:] != level[:-1])[0] + 1
     rising = [(value[i] + value[i - 1]) / 2 for i in flips if not level[i] and value[i] > value[i - 1]]
     falling = [(value[i] + value[i - 1]) / 2 for i in flips if level[i] and value[i] < value[i - 1]]
@@ -295,6 +294,7 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=0.0, help="expected code")
     parser.add_argument("--window", type=float, default=5e-3, help="seconds averaged at the end")
     parser.add_argument("--reference", type=float, default=1e3, help="frequency of the ideal gain")
+    parser.add_argument("--period", type=float, default=1 / 150, help="period of the skew tone in seconds")
     parser.add_argument("--step", type=float, default=1e-3, help="seconds between trace points, or the supply step's time")
     parser.add_argument("--settle", type=float, default=2e-3, help="seconds read after the supply step")
     parser.add_argument("--ripple", type=float, default=0.0, help="start of the supply ripple in seconds")
@@ -306,7 +306,7 @@ def main(argv=None):
             raise MeasureError("this figure needs --supply")
         threshold = args.supply / 2 if args.supply else None
         figures = {
-            "skew": lambda: skew_us(table, args.start),
+            "skew": lambda: skew_us(table, args.start, args.period),
             "offset": lambda: offsets_mv(table, threshold, args.start),
             "settle": lambda: settle_ms(table, args.band, threshold),
             "lock": lambda: code_error(table, threshold, args.target, args.window),

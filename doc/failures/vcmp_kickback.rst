@@ -22,4 +22,6 @@ The VCMP reservoir was raised to ten units of the preamp's MIM capacitor
 (4.6 pF), which puts its corner near 50 kHz. The same run then tripped at
 -0.64 mV. A second finding of the same run is that the latch resolves only
 to a few millivolts under ngspice's default reltol, so the offset bench sets
-reltol to 1e-4, where its trip point agrees with 1e-5 within 0.001 mV.
+reltol to 1e-4, where its trip point agrees with 1e-5 within 0.001 mV. The
+whole-circuit benches keep the default reltol for run time, so their
+comparators carry about 1 mV of input-referred numerical threshold error.
