@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIG := signoff/powder_lag.toml
 
-.PHONY: all demo test measure-tests signoff clean
+.PHONY: all demo plots test measure-tests signoff clean
 
 all: build/pcc_cosim.so
 
@@ -17,6 +17,15 @@ include rtl/build.mk
 demo: build/pcc_cosim.so
 	signoff sim $(SIGNOFF_CONFIG) lock --corner tt
 	python3 tools/measure.py trace build/signoff/powder_lag.sim.lock/spec/lock/tt/lock.txt --supply 1.8 --step 0.5e-3
+
+# ----------------------------------------------------------------------------
+# Datasheet curves, committed in doc/
+# ----------------------------------------------------------------------------
+
+plots: build/pcc_cosim.so
+	signoff sim $(SIGNOFF_CONFIG) loop lock --corner tt
+	python3 tools/plots.py build/signoff/powder_lag.sim.loop/spec/loop/tt/loop.txt \
+	    build/signoff/powder_lag.sim.lock/spec/lock/tt/lock.txt --supply 1.8
 
 # ----------------------------------------------------------------------------
 # Test: what CI runs

@@ -11,9 +11,9 @@ case worked through the plan, and the plan was fixed before design began.
 The second review added five cases from a reading of the plan and the
 specification. This table keeps, for each, the failing case, its severity,
 the fix or the reason for none, and the run of this project that covers it
-with its result. Runs named "signoff run" are the whole sign-off of
-`signoff/powder_lag.toml` on the schematics at the four corners; the date
-and the figures are those of the run named in Section 3 of the README.
+with its result. Every result quoted comes from the whole sign-off run of
+`signoff/powder_lag.toml` on a clean clone on 2026-12-20, on the schematics
+at the four corners, the run that Section 3 of the README reports.
 
 2 First review
 ==============
@@ -37,7 +37,9 @@ The following table lists the nine faults of the first review.
      - VREF from a replica, referred to AVSS, about 0.33 V at tt. Single tail
        device. Input pair of W/L 40, which needs less Vsg. DC feedback
        through an NMOS follower, comparators referred to VCMP.
-     - gain.sp prints each tail's Vsd at every corner. R1
+     - gain.sp prints each tail's Vsd at every corner. At ss_cold, 1.62 V,
+       each tail kept 318 mV of Vsd and the gain was 19.98 dB. The skew row
+       was met at ss_cold (0.31 us).
    * - 2
      - ngspice's default gmin of 1 pS across every junction shunts the
        pseudo-resistor and raises the high-pass corner to a few hertz.
@@ -45,7 +47,8 @@ The following table lists the nine faults of the first review.
      - gmin and abstol of 1e-15 in every deck, set once for all benches in
        the sign-off configuration.
      - gain.sp sweeps from 0.1 mHz and prints the high-pass corner and
-       out - VCMP at every corner. R2
+       out - VCMP at every corner. The high-pass corner
+       was 0.0019 Hz at ss_cold to 0.48 Hz at ff_hot, under the 0.5 Hz target.
    * - 3
      - A pseudo-resistor n-well at AVDD floats the summing node up about
        1 V, and a plain NMOS switch pulls it down 0.12 to 0.19 V.
@@ -55,15 +58,18 @@ The following table lists the nine faults of the first review.
        lower of its two ends. The fast-start switch is an nfet in the p-well
        of the nfet pair.
      - gain.sp prints out - VCMP of each channel at every corner; offset rows
-       at ss_hot and ff_hot. R3
+       at ss_hot and ff_hot. out - VCMP was
+       -1.60 to +1.68 mV over the corners (row output_dc, limit 2 mV). Offset
+       sigma was 0.39 to 0.42 mV at ss_hot and ff_hot.
    * - 4
      - RST_N released while a tone runs leaves each channel with the offset
        its input had at that instant.
      - high
      - RST_N is released with the inputs quiet, and every bench starts its
        tones at the release.
-     - update.sp and lock.sp start their tones at the release. R4 The run
-       with the tone through the release is not built yet and stands in
+     - update.sp and lock.sp start their tones at the release. Both were met at
+       every corner they run at (update +12 quarter codes, lock 0.016 code).
+       The run with the tone through the release is not built yet and stands in
        the open items as release_with_sound.
    * - 5
      - An offset difference between the channels gives a dead band of
@@ -77,7 +83,7 @@ The following table lists the nine faults of the first review.
        samples and a small skew reads 1.5 codes off.
      - medium
      - Lock tone of 397 Hz, settled code taken as the mean of the last 5 ms.
-     - lock.sp at tt. R6
+     - lock.sp at tt. Mean code 10.016, error 0.016 code.
    * - 7
      - Rounding acc/4 + 1/2 reads odd programmed delays half a code high and
        loads code 1 at reset.
@@ -93,12 +99,15 @@ The following table lists the nine faults of the first review.
      - No filter on VREF or VCMP. Replica devices large enough for their
        noise.
      - startup.sp at every corner; noise.sp prints the noise of VREF and
-       VCMP. R8
+       VCMP. Settled in 0.10 to
+       0.16 ms. VREF and VCMP carried 4.3 to 5.0 and 9.6 to 11.1 uVrms.
    * - 9
      - A 20 ms lock run would take about 80 CPU minutes.
      - medium
      - lock.sp runs 15 ms.
-     - CI prints its wall time. R9
+     - CI prints its wall time. The whole CI run took
+       2054 s on 8 cores, over the 30 minute aim. The 120 runs of the
+       offset rows at reltol 1e-4 take most of it.
 
 3 Second review
 ===============
@@ -122,7 +131,9 @@ found when each was simulated or built.
      - high
      - VREF is generated above AVSS, so the supply reaches the outputs only
        through the OTA's rejection.
-     - supply.sp at every corner, rows supply_step and supply_ripple. S1
+     - supply.sp at every corner, rows supply_step and supply_ripple. The
+       output moved at most 0.94 mV after the drop (ss_cold) and 0.033 mVpp
+       under the ripple (ff_hot). Fixed.
    * - 2
      - A 100 mVpp tone drives the DC feedback asymmetrically, shifts the
        output mean, and a following 5 mVpp tone no longer crosses VCMP.
@@ -130,7 +141,9 @@ found when each was simulated or built.
      - The pseudo-resistor is symmetric for either polarity, and its wells
        follow the higher and lower of its ends, so no diffusion on the
        summing node is forward-biased.
-     - burst.sp at every corner, row burst. S2
+     - burst.sp at every corner, row burst. The mean
+       moved at most 5.4 mV (ff_hot) against a 25 mV swing. Fixed by the
+       pseudo-resistor design.
    * - 3
      - The rounded code reaches +128 at positive full scale and reads as
        -128.

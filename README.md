@@ -37,7 +37,39 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 ## 3 Results
 
-RESULTS_TABLE
+All figures below come from one run of `make test` (`signoff run signoff/powder_lag.toml`) on a clean clone on 2026-12-20, on the schematics with estimated wire loads. No figure comes from an extracted layout yet, and the model rows are not built. The verdict of that run was SIGNOFF OPEN, with every open item listed in `signoff/pending`. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
+
+| Row | Condition | Limit | Result | Worst at | Source |
+|---|---|---|---|---|---|
+| gain | Preamp gain at 150 Hz, each channel | 19 to 21 dB | 19.975 to 19.995 dB | tt | schematic |
+| noise | Input noise 60 to 500 Hz, .noise estimate | 20 uVrms | 13.29 uVrms | ss_cold | schematic |
+| stability | Phase margin of each preamp's loop | 60 deg min | 72.9 deg | ff_hot | schematic |
+| skew | Delay mismatch at 150 Hz, 20 mVpp, abs(mean) + 3 sigma | 10 us | 0.94 us | ff_hot | schematic, mismatch |
+| offset_a | Input-referred offset sigma, channel A | 1 mV | 0.42 mV | ff_hot | schematic, mismatch |
+| offset_b | Input-referred offset sigma, channel B | 1 mV | 0.46 mV | tt | schematic, mismatch |
+| startup | Outputs within 20 mV of VCMP after a 10 us supply ramp | 10 ms | 0.16 ms | ss_cold | schematic |
+| power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 5.68 uW | tt | schematic |
+| update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | 12 LSB/4 | every corner | schematic with co-simulated logic |
+| lock | Test mode, 397 Hz, PDEL = +10, G = 1, mean code of the last 5 ms | 1 code | 0.016 code (mean 10.016) | tt | schematic with co-simulated logic |
+| testmode, agreement, tracking | Behavioural model rows | | not built | | model |
+| logic_bench, logic_reset, route, slack_slow, slack_fast | Logic bench, reset test and flow | | not built | | |
+
+The project adds the following rows of its own, for cases that the locked rows cannot show.
+
+| Row | Condition | Limit | Result | Worst at | Source |
+|---|---|---|---|---|---|
+| output_dc | Preamp output against VCMP at the operating point | 2 mV | 1.68 mV | ss_cold | schematic |
+| supply_step | Output move against VCMP after AVDD drops 50 mV in 10 us | 10 mV | 0.94 mV | ss_cold | schematic |
+| supply_ripple | Output against VCMP under 5 mVpp of 100 Hz on AVDD | 5 mVpp | 0.033 mVpp | ff_hot | schematic |
+| burst | Output mean against VCMP in a 5 mVpp tone after 100 mVpp | 12.5 mV | 5.39 mV | ff_hot | schematic |
+
+The benches print more than they are judged on. In the same run the high-pass corner was 0.0019 Hz at ss_cold and 0.48 Hz at ff_hot, where junction leakage on the summing node is largest, and the closed-loop bandwidth was 94 to 137 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. The whole run took 2054 s on 8 cores.
+
+The curves below were drawn by `make plots` (`tools/plots.py` on the tables of `signoff sim` for the loop and lock benches at tt, schematic, 2026-12-20). The lock run behind them read a mean code of 10.016 over its last 5 ms.
+
+![Preamp closed-loop response at tt](doc/response_tt.png)
+
+![Code settling in test mode at tt](doc/lock_tt.png)
 
 ## 4 Design
 
@@ -83,5 +115,7 @@ The project needs the `signoff` command, the sign-off tool of this workplace, to
 make demo    # whole circuit in test mode at tt, PDEL = +10, printing the code as it settles
 make test    # builds the loop library, runs the measurement tests and signoff run, prints signoff/pending
 ```
+
+`make plots` redraws the curves in `doc/` and needs matplotlib, which CI does not install.
 
 `.ci/run` installs the Python packages it needs and calls `make test`. The design review and its coverage are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
