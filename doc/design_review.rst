@@ -106,8 +106,8 @@ The following table lists the nine faults of the first review.
      - medium
      - lock.sp runs 15 ms.
      - CI prints its wall time. The whole CI run took
-       2054 s on 8 cores, over the 30 minute aim. The 120 runs of the
-       offset rows at reltol 1e-4 take most of it.
+       2054 s on 8 cores and a repeat 1879 s, over the 30 minute aim. The
+       120 runs of the offset rows at reltol 1e-4 take most of it.
 
 3 Second review
 ===============

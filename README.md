@@ -63,7 +63,7 @@ The project adds the following rows of its own, for cases that the locked rows c
 | supply_ripple | Output against VCMP under 5 mVpp of 100 Hz on AVDD | 5 mVpp | 0.033 mVpp | ff_hot | schematic |
 | burst | Output mean against VCMP in a 5 mVpp tone after 100 mVpp | 12.5 mV | 5.39 mV | ff_hot | schematic |
 
-The benches print more than they are judged on. In the same run the high-pass corner was 0.0019 Hz at ss_cold and 0.48 Hz at ff_hot, where junction leakage on the summing node is largest, and the closed-loop bandwidth was 94 to 137 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. The whole run took 2054 s on 8 cores.
+The benches print more than they are judged on. In the same run the high-pass corner was 0.0019 Hz at ss_cold and 0.48 Hz at ff_hot, where junction leakage on the summing node is largest, and the closed-loop bandwidth was 94 to 137 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. The whole run took 2054 s on 8 cores, and a repeat on a clean clone of the commit that added these results gave every figure again in 1879 s.
 
 The curves below were drawn by `make plots` (`tools/plots.py` on the tables of `signoff sim` for the loop and lock benches at tt, schematic, 2026-12-20). The lock run behind them read a mean code of 10.016 over its last 5 ms.
 
