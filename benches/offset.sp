@@ -7,9 +7,9 @@ powder-lag input-referred offset of each channel
 * a clock period, and the comparators decide on every rising edge. The trip
 * point is the mean of the rising and falling ones. The turn at +6 mV falls
 * half a clock period off the edges, so the falling ramp is read between the
-* levels of the rising one. Under the default reltol
-* the latch decides 2.4 mV (input-referred) away from where it does at 1e-4
-* and 1e-5, which agree within 0.001 mV, so this bench sets 1e-4.
+* levels of the rising one. Under the default reltol the trip point at tt
+* reads 1.3 mV (input-referred) lower than under 1e-4, where Gear and
+* trapezoidal runs agree within 0.02 mV, so this bench sets 1e-4.
 
 .include ../spice/powder_lag.spice
 
