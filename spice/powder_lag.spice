@@ -1,14 +1,16 @@
 * ----------------------------------------------------------------------------
 * powder_lag.spice                analog front end, top level
 * ----------------------------------------------------------------------------
-* The leaf cells (bias, testmux, preamp_pair, comparator) come from their own
+* The leaf cells (bias, testmux, preamp_pair, preamp_wells, comparator) come from their own
 * files, which the sign-off tool supplies to every bench.
 
 .subckt powder_lag AVDD AVSS IREF MIC_A MIC_B CLK RST_N TEST SIGN_A SIGN_B
 
 Xmux   AVDD AVSS TEST MIC_A MIC_B INA INB                           testmux
 Xbias  AVDD AVSS IREF VBP VBPC VBN VBNC VREF VCMP                   bias
-Xpre   AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF     preamp_pair
+Xpre   AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF
++      NWA PWA NWB PWB                                            preamp_pair
+Xwells AVSS VREF NWA PWA NWB PWB                                   preamp_wells
 Xcmpa  AVDD AVSS CLK OUTA VCMP SIGN_A                               comparator
 Xcmpb  AVDD AVSS CLK OUTB VCMP SIGN_B                               comparator
 

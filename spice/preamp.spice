@@ -2,7 +2,7 @@
 * preamp.spice             20 dB capacitive-feedback microphone preamplifier
 * ----------------------------------------------------------------------------
 
-.subckt preamp AVDD AVSS IN OUT RST VBP VBPC VBN VBNC VREF
+.subckt preamp AVDD AVSS IN OUT RST VBP VBPC VBN VBNC VREF MID MIDN
 
 * ============================================================================
 * Amplifier
@@ -58,13 +58,14 @@ XCF2   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 * output follower, 50 nA
 * 50 um2 and long, so its Vgs tracks the replica in the bias block and
-* varies little over the corners
-XMF    FD   OUT  FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
-* drain level shift
-* Narrow and long, so the follower drain sits near the drain voltage of the
-* diode-connected replica and DIBL does not offset OUT from VCMP. W=0.42 is
-* avoided at L=20 because that nfet bin returns NaN at zero bias at ss.
-XMFD   AVDD AVDD FD   AVSS  sky130_fd_pr__nfet_01v8 W=0.5  L=20   as=0.145  ad=0.145  ps=1.58   pd=1.58
+* varies little over the corners. Its drain is on OUT, as the replica's is
+* on VCMP, so the two see the same Vds at every supply.
+XMF    OUT  OUT  FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
+* follower feed, one cascoded bias unit into OUT
+* The OTA takes up only its mismatch against the sink, about 1 nA, which
+* is 0.07 mV at its input.
+XMFP   FP   VBP  AVDD AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8    as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMFPC  OUT  VBPC FP   AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1    as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 * follower sink, copy of the bias master
 * 1 % wider than the master because it runs at a lower drain voltage
 XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1  L=8    as=2.349  ad=2.349  ps=16.78  pd=16.78
@@ -81,26 +82,29 @@ XMR2   MID  MID  FOL  MID   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0
 
 * pseudo-resistor, nfet pair
 * Mirror image of the pfet pair. MIDN follows the lower of SUM and FOL and
-* biases the p-well (deep n-well on FOL), so the nfet diffusions on SUM are
-* never forward-biased either. Long, so its leakage at ff_hot stays well
-* under the junction conductance. W=0.42 is avoided at L=20 because that
-* nfet bin returns NaN at zero bias at ss.
-XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.5  L=20   as=0.0609 ad=0.145  ps=0.71   pd=1.58
-XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.5  L=20   as=0.145  ad=0.145  ps=1.58   pd=1.58
+* biases its p-well, so the nfet diffusions on SUM are never forward-biased
+* either. The p-well's deep n-well sits on VREF. On FOL, that junction was
+* reverse-biased whenever FOL rose above SUM, and its current reached SUM
+* through the p-well, a negative conductance that outgrew the pair's at
+* 70 C. W/L of 1/4 carries the n-well's leakage at ss_hot with 1.6 mV at
+* the output.
+XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.145  ad=0.29   ps=1.29   pd=2.58
+XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.29   ad=0.29   ps=2.58   pd=2.58
 
 * fast-start switch, closed while RST is high
 * A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used,
 * in the p-well of the nfet pair. It shares its SUM diffusion with XMN1, so
 * each carries half of it. Minimum size keeps the charge injected at
 * release under 1 mV at the output.
-XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.0609 ps=1.42   pd=0.71
+XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.145  ad=0.1218 ps=1.29   pd=1.42
 
 * wire load estimate, removed after extraction
 C_wire_SUM  SUM  AVSS 3f
 C_wire_FOL  FOL  AVSS 2f
-C_wire_FD   FD   AVSS 1f
+C_wire_FP   FP   AVSS 1f
 C_wire_MID  MID  AVSS 1f
 C_wire_MIDN MIDN AVSS 1f
+
 C_wire_OUT  OUT  AVSS 5f
 C_wire_IN   IN   AVSS 3f
 

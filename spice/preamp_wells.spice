@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* preamp_wells.spice       well junctions of the preamp pair
+* ----------------------------------------------------------------------------
+* Magic extracts no well junctions, so these stand beside the drawn pair in
+* every view. Areas (um2) and perimeters (um) are the drawn ones.
+*
+* The kit's parasitic diode subcircuits put every operating point of the
+* pair on a false state, even at 0.01 um2, so each junction is a plain diode
+* with the saturation current densities, emission coefficient and
+* temperature law of the kit's model of that junction.
+
+.subckt preamp_wells AVSS VREF NWA PWA NWB PWB
+
+* pfet pair n-wells to substrate, kit model pd2nw
+XJNWA  AVSS NWA  junction_nw area=6   perim=10
+XJNWB  AVSS NWB  junction_nw area=6   perim=10
+
+* nfet pair p-wells to their deep n-well on VREF, kit model pw2dn
+XJPWA  PWA  VREF junction_pw area=30  perim=30
+XJPWB  PWB  VREF junction_pw area=30  perim=30
+
+* deep n-well to substrate, kit model ps2dn
+XJDNW  AVSS VREF junction_dnw area=150 perim=60
+
+.ends preamp_wells
+
+.subckt junction_nw a c area=1 perim=1
+D1     a    c    well_nw
+.model well_nw  d is={4.21e-18*area + 4.94e-18*perim}   n=1.0791 xti=5.2 eg=1.17 tnom=30
+.ends junction_nw
+
+.subckt junction_pw a c area=1 perim=1
+D1     a    c    well_pw
+.model well_pw  d is={1.4693e-17*area + 7.41e-18*perim} n=1.0791 xti=3.0 eg=1.17 tnom=30
+.ends junction_pw
+
+.subckt junction_dnw a c area=1 perim=1
+D1     a    c    well_dnw
+.model well_dnw d is={6.1049e-17*area + 8.1115e-16*perim} n=1.0791 xti=1.0 eg=1.17 tnom=30
+.ends junction_dnw
