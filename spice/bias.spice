@@ -25,9 +25,10 @@ XMPC   VBPC  VBPC  AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8  as=0.145  ad=
 XMN4   VBPC  VBN   AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=8    L=8  as=2.32   ad=2.32   ps=16.58  pd=16.58
 
 * start-up
-* VBN low and VBPC near AVDD is a stable zero-current state. A 1 nA copy of
-* VBP charges START while VBN is low, and XMSU then pulls VBPC to AVSS until
-* the sinks on VBN turn on and discharge START.
+* VBN low and VBPC near AVDD is a stable zero-current state. XMSP, a narrow
+* copy of VBP, charges START while VBN is low, and XMSU then pulls VBPC to
+* AVSS until the sinks on VBN turn on and discharge START. In operation
+* XMSP still carries 10 to 20 nA, which XMSN sinks.
 XMSP   START VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42   pd=1.42
 XMSN   START VBN   AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=2    L=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
 XMSU   VBPC  START AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=1    L=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
@@ -53,7 +54,7 @@ XMP4C  VCMP  VBPC  P4    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=
 * follower sink master, same device as the sinks it drives
 XMN1   VBN   VBN   AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=8    L=8  as=2.32   ad=2.32   ps=16.58  pd=16.58
 * nfet cascode gate
-* Narrow and long, so the OTA mirror drains sit about 0.15 V above AVSS
+* Narrow and long, so the OTA mirror drains sit 0.11 to 0.16 V above AVSS
 XMN2   VBNC  VBNC  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42   pd=1.42
 
 * ============================================================================

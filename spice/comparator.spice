@@ -20,6 +20,13 @@ XMCN2  clock     clock_b   AVSS     AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 
 * ----------------------------------------------------------------------------
 * arm_s falls when INP is above INN, arm_r when it is below. Both rest high
 * while clock is low.
+*
+* Each decision kicks about 13 mV onto the preamp output (about 1.3 pF) and
+* 2.7 mV onto VCMP (4.6 pF), so the channel trips about 0.7 mV below zero at
+* its input. Both channels share the shift, so it cancels in the loop and in
+* the skew, and it is kept. Balancing it would mean giving VCMP the preamp
+* output's impedance, and VCMP is shared, so each channel's kick would then
+* move the other channel's reference.
 
 XMT    tail      clock     AVSS     AVSS  sky130_fd_pr__nfet_01v8 W=1    L=0.5  as=0.29   ad=0.29   ps=2.58 pd=2.58 $ sets integration rate, small to keep kickback low
 
@@ -34,10 +41,12 @@ XMLPS  arm_s     arm_r     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  
 XMLPR  arm_r     arm_s     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  as=0.29   ad=0.29   ps=2.58 pd=2.58 $ matches nfet strength, moderate area for offset
 
 * precharge
-XMRS   arm_s     clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 10 us to precharge, L=0.35 for ff_hot leakage
-XMRR   arm_r     clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 10 us to precharge, L=0.35 for ff_hot leakage
-XMRSS  stack_s   clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clears last decision, L=0.35 for ff_hot leakage
-XMRSR  stack_r   clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clears last decision, L=0.35 for ff_hot leakage
+* The tail is off while clock is low, so the precharge devices carry no
+* static current and their length sets only the precharge time.
+XMRS   arm_s     clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ precharges within the clock's low half, L=0.35 costs only speed
+XMRR   arm_r     clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ precharges within the clock's low half, L=0.35 costs only speed
+XMRSS  stack_s   clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clears the last decision, L=0.35 costs only speed
+XMRSR  stack_r   clock     AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clears the last decision, L=0.35 costs only speed
 
 * ----------------------------------------------------------------------------
 * Decision buffer

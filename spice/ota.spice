@@ -5,8 +5,9 @@
 .subckt ota AVDD AVSS INP INN OUT VBP VBPC VBNC
 
 * tail, 0.5 uA
-* Ten 50 nA bias units wide at the bias block's length, so it mirrors 5:1 and
-* keeps about 0.3 V of drain headroom at ss_cold
+* Five times the master's width at its length. It runs 4.4 to 4.7 times the
+* master's current over the corners, because its drain sits far below the
+* master's, and keeps about 0.3 V of drain headroom at ss_cold.
 XMT   CS    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=62.5 L=8  as=18.125 ad=18.125 ps=125.58 pd=125.58
 
 * input pair, n-well at the common source

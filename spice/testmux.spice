@@ -36,10 +36,11 @@ XMOIN  EN_N_B  EN_N     AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.14
 * ----------------------------------------------------------------------------
 * Transmission gates
 * ----------------------------------------------------------------------------
-* The inputs idle at 0 V, where only the nfet conducts, so the nfet sets the
-* on resistance (under 1 kOhm at ss_cold). The pfet keeps it low on positive
-* peaks. Channel A passes an always-on gate of the same size, so both channels
-* see the same series resistance and junction load.
+* The inputs idle at 0 V, and over the whole input range of +-50 mV only the
+* nfet conducts (under 1 kOhm at ss_cold). The pfet is off there. It keeps
+* the gate conducting for inputs beyond the pin's range, and its junctions
+* load both channels alike. Channel A passes an always-on gate of the same
+* size, so both channels see the same series resistance and junction load.
 
 XMAN   MIC_A   AVDD     OUT_A AVSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ dummy for channel A, always on
 XMAP   MIC_A   AVSS     OUT_A AVDD  sky130_fd_pr__pfet_01v8 W=2   L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
