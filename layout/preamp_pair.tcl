@@ -1,0 +1,664 @@
+# ----------------------------------------------------------------------------
+# preamp_pair.tcl          Magic layout of the matched preamp pair
+# ----------------------------------------------------------------------------
+# Run from the project root, see layout/layout.mk. Only build/gds is written.
+
+load preamp_pair_drawn -force
+snap internal
+set grid 200.0
+
+# ============================================================================
+# Drawing primitives, in um
+# ============================================================================
+
+proc iu {x} {
+    global grid
+    return [expr {int(round($x * $grid))}]
+}
+
+proc on_grid {x} {
+    return [expr {round($x * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [expr {min($x0, $x1)}]
+    set xb [expr {max($x0, $x1)}]
+    set ya [expr {min($y0, $y1)}]
+    set yb [expr {max($y0, $y1)}]
+    box values [iu $xa] [iu $ya] [iu $xb] [iu $yb]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias with their landing pads
+proc via1 {x y} {
+    square m1 $x $y 0.43
+    square m2 $x $y 0.43
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.46
+    square m3 $x $y 0.46
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.52
+    square m4 $x $y 0.52
+    square via3 $x $y 0.32
+}
+
+proc via4 {x y} {
+    square m4 $x $y 1.3
+    square m5 $x $y 1.6
+    square via4 $x $y 1.18
+}
+
+# vertical and horizontal wires of a given width
+proc vwire {layer x y0 y1 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+proc hwire {layer y x0 x1 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+
+proc port_label {name layer x y} {
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    label $name c $layer
+    port make
+}
+
+# ============================================================================
+# Transistors
+# ============================================================================
+# Each device comes from the kit generator with its guard ring, which is its
+# body contact. The gate contacts and the guard ring's metal face the routing
+# channel. Every terminal gets a via1 pad, recorded in the global list
+# "terminals" as {half net x y}, and is later run to its track in metal2.
+
+set terminals {}
+
+# gate contact offset from the diffusion edge
+set gate_offset(p) 0.32
+set gate_offset(n) 0.275
+
+proc mos {half type name x_ring y_edge w l nf nets gate body {spread 0.145}} {
+    global terminals gate_offset
+    set gpc $gate_offset($type)
+    set pitch [expr {$l + 2.0 * $spread}]
+    set gx [expr {$nf * $pitch + 1.14}]
+    set gy [expr {$w + $gpc + 0.985}]
+
+    # pfets sit above the channel, nfets below it
+    if {$type eq "p"} {
+        set dir -1
+        set device sky130::sky130_fd_pr__pfet_01v8
+        set options [list topc 0 botc 1 viagb 100]
+    } else {
+        set dir 1
+        set device sky130::sky130_fd_pr__nfet_01v8
+        set options [list topc 1 botc 0 viagt 100]
+    }
+    set params [dict merge [${device}_defaults] \
+        [list w $w l $l nf $nf gate_to_diffcont $spread] $options]
+
+    # ring centre from the channel-side edge of the row
+    set x_ring [on_grid $x_ring]
+    set y_ring [on_grid [expr {$y_edge - $dir * $gy / 2.0}]]
+    box values [iu [expr {$x_ring - $gx / 2.0}]] [iu [expr {$y_ring - $gy / 2.0}]] \
+        [iu [expr {$x_ring - $gx / 2.0}]] [iu [expr {$y_ring - $gy / 2.0}]]
+    set lower_left [lrange [box values] 0 1]
+    magic::gencell $device $name {*}$params
+    set bbox [cellname property [instance list celldef $name] FIXED_BBOX]
+    set x0 [expr {([lindex $lower_left 0] - [lindex $bbox 0]) / 200.0}]
+    set y0 [expr {([lindex $lower_left 1] - [lindex $bbox 1]) / 200.0}]
+    set gx [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+    set gy [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
+
+    # diffusion centre, shifted off the ring centre by the one-sided gate contact
+    set yc [expr {$y0 - $dir * ($gpc + 0.035) / 2.0}]
+    mos_terminals $half $type $x0 $yc $w $nf $pitch $nets $gate
+
+    # body, at the corner of the guard ring
+    set x_b [on_grid [expr {$x0 - $gx / 2.0 - 0.05}]]
+    set y_b [on_grid [expr {$y0 + $dir * $gy / 2.0}]]
+    via1 $x_b $y_b
+    lappend terminals [list $half $body $x_b $y_b]
+
+    return [list $x0 $y0 $gx $gy]
+}
+
+# Contacts are moved off short gates so that neighbouring terminal pads, a
+# half pitch apart, keep their metal2 spacing.
+proc contact_spread {l} {
+    return [expr {max(0.145, (1.29 - $l) / 2.0)}]
+}
+
+# source, drain and gate pads of a device centred on (x0, yc)
+proc mos_terminals {half type x0 yc w nf pitch nets gate} {
+    global terminals gate_offset
+    set dir [expr {$type eq "p" ? -1 : 1}]
+    set y_sd [on_grid [expr {$yc + $dir * max(0.0, $w / 2.0 - 0.215)}]]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [on_grid [expr {$x0 + ($j - $nf / 2.0) * $pitch}]]
+        via1 $x $y_sd
+        lappend terminals [list $half [lindex $nets $j] $x $y_sd]
+    }
+    set y_g [on_grid [expr {$yc + $dir * ($w / 2.0 + $gate_offset($type))}]]
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [on_grid [expr {$x0 + ($k + 0.5 - $nf / 2.0) * $pitch}]]
+        via1 $x $y_g
+        lappend terminals [list $half $gate $x $y_g]
+    }
+}
+
+# A device without guard ring or well of its own, for the small wells of the
+# pseudo-resistors, with its diffusion centred on (xc, yc)
+proc bare_mos {half type name xc yc w l nf nets gate spread} {
+    global gate_offset
+    set gpc $gate_offset($type)
+    if {$type eq "p"} {
+        set device sky130::sky130_fd_pr__pfet_01v8
+        set options [list guard 0 dev_sub_type "" topc 0 botc 1]
+    } else {
+        set device sky130::sky130_fd_pr__nfet_01v8
+        set options [list guard 0 topc 1 botc 0]
+    }
+    set params [dict merge [${device}_defaults] \
+        [list w $w l $l nf $nf gate_to_diffcont $spread] $options]
+    box values 0 0 0 0
+    magic::gencell $device $name {*}$params
+
+    # the cell spans the gate contacts on one side and the poly ends on the other
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    set half_width [expr {($bx1 - $bx0) / 400.0}]
+    set contact_side [expr {$w / 2.0 + $gpc + 0.165}]
+    set y_low [expr {$type eq "p" ? $yc - $contact_side : $yc - $w / 2.0 - 0.13}]
+    move to [iu [expr {$xc - $half_width}]] [iu $y_low]
+    select clear
+    mos_terminals $half $type $xc $yc $w $nf [expr {$l + 2.0 * $spread}] $nets $gate
+}
+
+# Pseudo-resistor pair: two single-finger devices end to end, their middle
+# terminals joined by a well tap butted between the two diffusions, so the
+# well is hardly larger than the devices. Returns the diffusion outline.
+proc resistor_pair {half type name x_start s yc w l nets gate} {
+    lassign $nets left_net mid_net right_net
+    # the butted tap must stay 0.3 um from either gate
+    set spread 0.155
+    set half_length [expr {$l / 2.0 + $spread + 0.145}]
+    set tap_length 0.4
+
+    # the pair spans x_start to x_end, away from the array in direction s
+    set length [expr {4 * $half_length + $tap_length}]
+    set x_end [expr {$x_start + $s * $length}]
+    set x_lo [expr {min($x_start, $x_end)}]
+    bare_mos $half $type ${name}1 [expr {$x_lo + $half_length}] $yc $w $l 1 \
+        [list $left_net $mid_net] $gate $spread
+    bare_mos $half $type ${name}2 [expr {$x_lo + 3 * $half_length + $tap_length}] $yc $w $l 1 \
+        [list $mid_net $right_net] $gate $spread
+    set x_tap [expr {$x_lo + 2 * $half_length + $tap_length / 2.0}]
+    set tap [expr {$type eq "p" ? "nsd" : "psd"}]
+    set cut [expr {$type eq "p" ? "nsc" : "psc"}]
+    rect $tap [expr {$x_tap - $tap_length / 2.0}] [expr {$yc - $w / 2.0}] \
+        [expr {$x_tap + $tap_length / 2.0}] [expr {$yc + $w / 2.0}]
+    square $cut $x_tap $yc 0.17
+    rect li [expr {$x_tap - $tap_length / 2.0 - 0.2}] [expr {$yc - 0.085}] \
+        [expr {$x_tap + $tap_length / 2.0 + 0.2}] [expr {$yc + 0.085}]
+    return [list $x_lo [expr {$yc - $w / 2.0}] [expr {$x_lo + $length}] [expr {$yc + $w / 2.0}]]
+}
+
+# Isolated p-well: the hole rectangle gets a p-well, a deep n-well 1.1 um
+# beyond it and an n-well ring 1.5 um wide, tapped on VREF in the corner
+# that faces direction s. Returns the deep n-well outline.
+proc isolated_pwell {half hx0 hy0 hx1 hy1 s} {
+    global terminals
+    rect pwell $hx0 $hy0 $hx1 $hy1
+    rect dnwell [expr {$hx0 - 1.1}] [expr {$hy0 - 1.1}] [expr {$hx1 + 1.1}] [expr {$hy1 + 1.1}]
+    rect nwell [expr {$hx0 - 1.5}] [expr {$hy0 - 1.5}] $hx0 [expr {$hy1 + 1.5}]
+    rect nwell $hx1 [expr {$hy0 - 1.5}] [expr {$hx1 + 1.5}] [expr {$hy1 + 1.5}]
+    rect nwell $hx0 [expr {$hy0 - 1.5}] $hx1 $hy0
+    rect nwell $hx0 $hy1 $hx1 [expr {$hy1 + 1.5}]
+    set xt [expr {$s > 0 ? $hx1 + 0.75 : $hx0 - 0.75}]
+    set yt [expr {$hy1 + 0.75}]
+    square nsd $xt $yt 0.6
+    square nsc $xt $yt 0.17
+    square li $xt $yt 0.43
+    square mcon $xt $yt 0.17
+    via1 $xt $yt
+    lappend terminals [list $half VREF $xt $yt]
+    return [list [expr {$hx0 - 1.1}] [expr {$hy0 - 1.1}] [expr {$hx1 + 1.1}] [expr {$hy1 + 1.1}]]
+}
+
+# ============================================================================
+# MIM capacitor array
+# ============================================================================
+# Active units fill 11 columns by 7 rows around the array centre, with one
+# ring of dummy units around them. Channel A takes the input units on even
+# (column + row), channel B those on odd, so both share the centre; the three
+# feedback units of each channel form a triangle about the centre. Dummies
+# have both plates on AVSS. The input units' bottom plates are the preamp
+# inputs behind the input switches (PA, PB).
+
+set pitch_x 18.0
+set pitch_y 17.0
+set cap_params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15 l 15}]
+
+# unit outline about its own centre: bottom plate from -7.7 to 9.16 in x
+set unit_left  -7.7
+set unit_right  9.16
+
+proc unit_role {c r} {
+    if {abs($c) == 6 || abs($r) == 4} {return dummy}
+    if {$c == 0 && $r == 0} {return dummy}
+    if {[lsearch -exact {{0 2} {-1 -1} {1 -1}} [list $c $r]] >= 0} {return OUTA}
+    if {[lsearch -exact {{0 -2} {-1 1} {1 1}} [list $c $r]] >= 0} {return OUTB}
+    set spare {{-5 -3} {5 3} {-4 -3} {4 3} {-5 -2} {5 2} {5 -2} {-5 2} {4 -3} {-4 3}}
+    if {[lsearch -exact $spare [list $c $r]] >= 0} {return dummy}
+    if {($c + $r) % 2 == 0} {return INA}
+    return INB
+}
+
+# bottom plate strap offsets in each row, metal2 under the units
+array set strap_dy {INA -6.0 OUTA -3.0 AVSS 0.0 OUTB 3.0 INB 6.0}
+# summing node straps, metal5 over the units
+array set sum_dy {A 3.5 B -3.5}
+
+# bus positions beside the array
+set array_left  [expr {-6 * $pitch_x + $unit_left}]
+set array_right [expr {6 * $pitch_x + $unit_right}]
+set x_in(A)  [expr {$array_left - 1.5}]
+set x_out(A) [expr {$x_in(A) - 1.5}]
+set x_sum(A) [expr {$x_out(A) - 2.5}]
+set x_in(B)  [expr {$array_right + 1.5}]
+set x_out(B) [expr {$x_in(B) + 1.5}]
+set x_sum(B) [expr {$x_out(B) + 2.5}]
+
+proc draw_array {} {
+    global pitch_x pitch_y cap_params strap_dy sum_dy x_in x_out x_sum
+    set index 0
+    for {set r -4} {$r <= 4} {incr r} {
+        set y [expr {$r * $pitch_y}]
+        foreach net {INA OUTA AVSS OUTB INB} {set reach($net) {}}
+        set sum_reach(A) {}
+        set sum_reach(B) {}
+        set ring_avss {}
+        for {set c -6} {$c <= 6} {incr c} {
+            set x [expr {$c * $pitch_x}]
+            set role [unit_role $c $r]
+            box values [iu [expr {$x - 7.7}]] [iu [expr {$y - 7.7}]] \
+                [iu [expr {$x - 7.7}]] [iu [expr {$y - 7.7}]]
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$index {*}$cap_params
+            incr index
+            if {$role eq "dummy"} {
+                # top plate to bottom plate
+                rect m4 [expr {$x + 7.0}] [expr {$y - 1.0}] [expr {$x + 8.9}] [expr {$y + 1.0}]
+                if {abs($c) == 6 || abs($r) == 4} {
+                    # ring units joined in metal3
+                    if {abs($r) == 4 && $c < 6} {
+                        rect m3 [expr {$x + 9.0}] [expr {$y - 7.7}] \
+                            [expr {$x + $pitch_x - 7.5}] [expr {$y + 7.7}]
+                    }
+                    if {abs($c) == 6 && $r < 4} {
+                        rect m3 [expr {$x - 7.7}] [expr {$y + 7.5}] \
+                            [expr {$x + 9.16}] [expr {$y + $pitch_y - 7.5}]
+                    }
+                    if {abs($c) == 6 && abs($r) < 4} {lappend ring_avss [expr {$x + 8.3}]}
+                } else {
+                    via2 [expr {$x + 8.3}] [expr {$y + $strap_dy(AVSS)}]
+                    lappend reach(AVSS) [expr {$x + 8.3}]
+                }
+                continue
+            }
+            set channel [string index $role end]
+            via2 [expr {$x + 8.3}] [expr {$y + $strap_dy($role)}]
+            lappend reach($role) [expr {$x + 8.3}]
+            via4 $x [expr {$y + $sum_dy($channel)}]
+            lappend sum_reach($channel) $x
+        }
+
+        # bottom plate straps to the buses beside the array
+        foreach net {INA OUTA INB OUTB} {
+            if {$reach($net) eq {}} continue
+            set channel [string index $net end]
+            set bus [expr {[string match IN* $net] ? $x_in($channel) : $x_out($channel)}]
+            set ys [expr {$y + $strap_dy($net)}]
+            set xs [concat $reach($net) $bus]
+            hwire m2 $ys [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] 0.5
+            via2 $bus $ys
+        }
+        if {$reach(AVSS) ne {}} {
+            set ys [expr {$y + $strap_dy(AVSS)}]
+            foreach xv $ring_avss {via2 $xv $ys}
+            set xs [concat $reach(AVSS) $ring_avss]
+            hwire m2 $ys [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] 0.5
+        }
+
+        # summing node straps
+        foreach channel {A B} {
+            if {$sum_reach($channel) eq {}} continue
+            set xs [concat $sum_reach($channel) $x_sum($channel)]
+            hwire m5 [expr {$y + $sum_dy($channel)}] \
+                [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] 1.6
+        }
+    }
+}
+
+# ============================================================================
+# One channel
+# ============================================================================
+# Rows run outward from the array, pfets above the routing channel and nfets
+# below it. Every net of a row has its own metal3 track in that row's half
+# of the channel. Nets of both halves meet on a vertical metal4 jumper, and
+# the shared nets continue on metal4 spines to the bus under the array.
+
+# device rows, from the array outward: name w l nf {contact nets} gate body
+set p_row {
+    XM1a  10    1    2 {N1 CS N1}             SUM  CS
+    XM2a  10    1    2 {N2 CS N2}             VREF CS
+    XM2b  10    1    2 {N2 CS N2}             VREF CS
+    XM1b  10    1    2 {N1 CS N1}             SUM  CS
+    XMFPC 6.26  1    1 {OUT FP}               VBPC AVDD
+    XMFP  6.26  8    1 {FP AVDD}              VBP  AVDD
+    XM7Ca 10.42 1    3 {X D7 X D7}            VBPC AVDD
+    XM8Ca 10.42 1    3 {OUT D8 OUT D8}        VBPC AVDD
+    XM8Cb 10.42 1    3 {OUT D8 OUT D8}        VBPC AVDD
+    XM7Cb 10.42 1    3 {X D7 X D7}            VBPC AVDD
+    XM7a  12.5  4    1 {D7 AVDD}              X    AVDD
+    XM8a  12.5  4    1 {D8 AVDD}              X    AVDD
+    XM8b  12.5  4    1 {D8 AVDD}              X    AVDD
+    XM7b  12.5  4    1 {D7 AVDD}              X    AVDD
+    XMT   10.42 8    6 {CS AVDD CS AVDD CS AVDD CS} VBP AVDD
+}
+set n_row {
+    XMF   4     12.5 1 {OUT FOL}              OUT  AVSS
+    XMFS  8.1   8    1 {FOL AVSS}             VBN  AVSS
+    XM5C  10    1    1 {X D5}                 VBNC AVSS
+    XM6C  10    1    1 {OUT D6}               VBNC AVSS
+    XM3a  10    5    1 {N1 AVSS}              N1   AVSS
+    XM4a  10    5    1 {N2 AVSS}              N2   AVSS
+    XM4b  10    5    1 {N2 AVSS}              N2   AVSS
+    XM3b  10    5    1 {N1 AVSS}              N1   AVSS
+    XM5a  10    5    2 {D5 AVSS D5}           N1   AVSS
+    XM6a  10    5    2 {D6 AVSS D6}           N2   AVSS
+    XM6b  10    5    2 {D6 AVSS D6}           N2   AVSS
+    XM5b  10    5    2 {D5 AVSS D5}           N1   AVSS
+}
+# the pseudo-resistor pairs, nearest the array, in wells of their own
+set mid_pair  {XMR 0.42 1 {SUM MID FOL}  MID}
+set midn_pair {XMN 1    4 {SUM MIDN FOL} MIDN}
+# switches on SUM, in the same p-well: name w l nf {contact nets} gate
+set sum_switches {
+    XMSW  0.42  0.15 1 {SUM FOL}              RST
+}
+# input switch and clamp of each channel, between the pin IN and the
+# preamp input PIN on the input capacitors
+set input_row {
+    XMC   2     0.15 1 {IN PIN}               CONN AVSS
+    XMG   0.42  0.15 1 {PIN AVSS}             RST  AVSS
+}
+# reset and input connect drivers, drawn once at the outer end of channel A
+set shared_p {
+    XMIP  0.84  0.15 1 {RST AVDD}             RST_N AVDD
+    XMDP  0.42  4    1 {CONN AVDD}            RST  AVDD
+}
+set shared_n {
+    XMIN  0.42  0.15 1 {RST AVSS}             RST_N AVSS
+    XMDN  0.42  0.15 1 {CONN AVSS}            RST  AVSS
+}
+
+set device_gap 2.2
+
+# metal3 tracks of each half, top to bottom; SUM lies between quiet nets
+set p_tracks {AVDD VBP CS D7 D8 X FP OUT CONN RST_N RST N1 N2 FOL MID VBPC SUM VREF}
+set n_tracks {VREF SUM MIDN VBNC FOL RST RST_N OUT X N1 N2 D5 D6 CONN PIN IN VBN AVSS}
+set track_pitch 1.0
+set row_p_edge 24.0
+set row_n_edge [expr {$row_p_edge - 3.0 - ([llength $p_tracks] + [llength $n_tracks]) * $track_pitch}]
+
+# shared nets on the bus under the array, top to bottom
+set bus_nets {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD}
+set bus_top -80.0
+set bus_pitch 2.0
+
+# A net without a track stops the build, so that a device added to a row
+# cannot land on another net's track.
+proc track_y {half net} {
+    global p_tracks n_tracks row_p_edge row_n_edge track_pitch
+    set tracks [expr {$half eq "p" ? $p_tracks : $n_tracks}]
+    set k [lsearch -exact $tracks $net]
+    if {$k < 0} {error "net $net has no track in the $half half of the channel"}
+    if {$half eq "p"} {
+        return [expr {$row_p_edge - 1.5 - $k * $track_pitch}]
+    }
+    return [expr {$row_n_edge + 1.5 + ([llength $tracks] - 1 - $k) * $track_pitch}]
+}
+
+proc bus_y {net} {
+    global bus_nets bus_top bus_pitch
+    set k [lsearch -exact $bus_nets $net]
+    if {$k < 0} {error "net $net has no bus track"}
+    return [expr {$bus_top - $k * $bus_pitch}]
+}
+
+proc draw_channel {side} {
+    global terminals p_row n_row mid_pair midn_pair sum_switches input_row shared_p shared_n
+    global device_gap x_in
+    global row_p_edge row_n_edge p_tracks n_tracks x_sum x_out bus_nets
+
+    # side is A (left of the array) or B (right)
+    set s [expr {$side eq "A" ? -1 : 1}]
+    set terminals {}
+    set start [expr {$x_sum($side) + $s * 6.0}]
+
+    # pfet pseudo-resistor in its n-well on MID
+    lassign $mid_pair name w l nets gate
+    set yc [expr {$row_p_edge + 1.0}]
+    lassign [resistor_pair p p ${name}_$side [expr {$start + $s * 0.18}] $s $yc $w $l $nets $gate] \
+        dx0 dy0 dx1 dy1
+    set well(nw) [list [expr {$dx0 - 0.18}] [expr {$yc - 0.42}] [expr {$dx1 + 0.18}] [expr {$yc + 0.42}]]
+    rect nwell {*}$well(nw)
+
+    # pfet row
+    set cursor [expr {$start + $s * ($dx1 - $dx0 + 0.36 + 2.0)}]
+    set p_list $p_row
+    if {$side eq "A"} {lappend p_list {*}$shared_p}
+    foreach {name w l nf nets gate body} $p_list {
+        set spread [contact_spread $l]
+        set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
+        set x [expr {$cursor + $s * $gx / 2.0}]
+        mos p p ${name}_$side $x $row_p_edge $w $l $nf $nets $gate $body $spread
+        set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
+    }
+    set p_end $cursor
+
+    # nfet pseudo-resistor and the switches on SUM in the isolated p-well on
+    # MIDN, inside a deep n-well with its n-well ring on VREF
+    lassign $midn_pair name w l nets gate
+    set yc [expr {$row_n_edge - 0.4 - $w / 2.0}]
+    lassign [resistor_pair n n ${name}_$side [expr {$start + $s * 0.4}] $s $yc $w $l $nets $gate] \
+        dx0 dy0 dx1 dy1
+    set hy0 [expr {$yc - $w / 2.0 - 0.4}]
+    set cursor [expr {$start + $s * (0.4 + $dx1 - $dx0)}]
+    foreach {name w l nf nets gate} $sum_switches {
+        set spread [contact_spread $l]
+        set reach_x [expr {$nf * ($l + 2 * $spread) / 2.0 + 0.145}]
+        set cursor [expr {$cursor + $s * 0.6}]
+        set xc [on_grid [expr {$cursor + $s * $reach_x}]]
+        bare_mos n n ${name}_$side $xc [expr {$row_n_edge - 0.4 - $w / 2.0}] $w $l $nf $nets $gate $spread
+        set cursor [expr {$cursor + $s * 2 * $reach_x}]
+    }
+    set hole_end [expr {$cursor + $s * 0.4}]
+    set hx0 [on_grid [expr {min($start, $hole_end)}]]
+    set hx1 [on_grid [expr {max($start, $hole_end)}]]
+    set well(pw) [list $hx0 [on_grid $hy0] $hx1 $row_n_edge]
+    set well(dnw) [isolated_pwell n {*}$well(pw) [expr {-$s}]]
+    set cursor $hole_end
+
+    # nfet row
+    set cursor [expr {$cursor + $s * 5.0}]
+    set n_list [concat $input_row $n_row]
+    if {$side eq "A"} {lappend n_list {*}$shared_n}
+    foreach {name w l nf nets gate body} $n_list {
+        set spread [contact_spread $l]
+        set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
+        set x [expr {$cursor + $s * $gx / 2.0}]
+        mos n n ${name}_$side $x $row_n_edge $w $l $nf $nets $gate $body $spread
+        set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
+    }
+    set n_end $cursor
+    set outer [expr {$s > 0 ? max($p_end, $n_end) : min($p_end, $n_end)}]
+
+    # jumpers between the halves: near the array for the preamp's own nodes,
+    # spines at the outer edge for the rest
+    set jumper(SUM) [expr {$x_sum($side) + $s * 2.0}]
+    set jumper(OUT) [expr {$x_sum($side) + $s * 3.2}]
+    set jumper(FOL) [expr {$x_sum($side) + $s * 4.4}]
+    set k 0
+    foreach net {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD X N1 N2 RST_N} {
+        set jumper($net) [expr {$outer + $s * (1.0 + $k * 1.2)}]
+        incr k
+    }
+
+    # stubs from the terminals to their tracks
+    foreach t $terminals {
+        lassign $t half net x y
+        set yt [track_y $half $net]
+        vwire m2 $x $y $yt 0.43
+        via2 $x $yt
+        lappend reach($half,$net) $x
+    }
+
+    # jumpers and spines
+    foreach net [array names jumper] {
+        set ys {}
+        foreach half {p n} {
+            if {[info exists reach($half,$net)]} {
+                set yt [track_y $half $net]
+                lappend ys $yt
+                lappend reach($half,$net) $jumper($net)
+                via3 $jumper($net) $yt
+            }
+        }
+        if {[lsearch -exact $bus_nets $net] >= 0} {
+            set yb [bus_y $net]
+            lappend ys $yb
+            via3 $jumper($net) $yb
+        }
+        if {[llength $ys] > 1} {
+            vwire m4 $jumper($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.6
+        }
+    }
+
+    # connections to the array: summing node up to metal5, output on metal3
+    lappend reach(p,SUM) $x_sum($side)
+    via3 $x_sum($side) [track_y p SUM]
+    via4 $x_sum($side) [track_y p SUM]
+    lappend reach(p,OUT) $x_out($side)
+
+    # the preamp input hops over the output bus in metal4 to the input bus
+    set x_hop [expr {$x_out($side) + $s * 1.0}]
+    set y_pin [track_y n PIN]
+    lappend reach(n,PIN) $x_hop
+    via3 $x_hop $y_pin
+    hwire m4 $y_pin $x_hop $x_in($side) 0.52
+    via3 $x_in($side) $y_pin
+
+    # tracks
+    foreach key [array names reach] {
+        lassign [split $key ,] half net
+        set xs $reach($key)
+        hwire m3 [track_y $half $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.52
+    }
+
+    # well ports
+    set mid_name [expr {$side eq "A" ? "NWA" : "NWB"}]
+    set midn_name [expr {$side eq "A" ? "PWA" : "PWB"}]
+    # labels just past the track's first via
+    port_label $mid_name m3 [expr {[tcl::mathfunc::min {*}$reach(p,MID)] - 0.25}] [track_y p MID]
+    port_label $midn_name m3 [expr {[tcl::mathfunc::min {*}$reach(n,MIDN)] - 0.25}] [track_y n MIDN]
+    port_label IN$side m3 [expr {[tcl::mathfunc::min {*}$reach(n,IN)] - 0.25}] [track_y n IN]
+    if {$side eq "A"} {
+        port_label RST_N m3 [expr {[tcl::mathfunc::min {*}$reach(p,RST_N)] - 0.25}] [track_y p RST_N]
+    }
+    return [list [expr {$outer + $s * 18.0}] [array get well]]
+}
+
+# ============================================================================
+# Build
+# ============================================================================
+
+draw_array
+set extent(A) [draw_channel A]
+set extent(B) [draw_channel B]
+
+# summing node and output buses beside the array
+foreach side {A B} {
+    set y_lo [expr {-3 * $pitch_y - 6.5}]
+    set y_hi [expr {3 * $pitch_y + 6.5}]
+    vwire m5 $x_sum($side) [expr {min($y_lo, [track_y p SUM] - 0.8)}] $y_hi 1.6
+    vwire m3 $x_out($side) [expr {min($y_lo, [track_y p OUT])}] $y_hi 0.6
+    vwire m3 $x_in($side) $y_lo $y_hi 0.6
+}
+
+# dummy ring to AVSS
+foreach c {-6 6} {
+    set x [expr {$c * $pitch_x + 8.9}]
+    set y [expr {-4 * $pitch_y}]
+    vwire m4 $x [bus_y AVSS] $y 0.6
+    via3 $x [bus_y AVSS]
+}
+
+# bus under the array
+set bus_left  [expr {[lindex $extent(A) 0] - 0.5}]
+set bus_right [expr {[lindex $extent(B) 0] + 0.5}]
+foreach net $bus_nets {
+    set width [expr {[string match AV* $net] ? 1.2 : 0.6}]
+    hwire m3 [bus_y $net] $bus_left $bus_right $width
+}
+
+# ports
+foreach net $bus_nets {
+    if {$net eq "RST" || $net eq "CONN"} continue
+    port_label $net m3 [expr {$bus_left + 1.0}] [bus_y $net]
+}
+port_label OUTA m3 $x_out(A) 0
+port_label OUTB m3 $x_out(B) 0
+
+# well figures for the well junction netlist
+foreach side {A B} {
+    array unset well
+    array set well [lindex $extent($side) 1]
+    foreach kind [lsort [array names well]] {
+        lassign $well($kind) x0 y0 x1 y1
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        set perim [expr {2 * (($x1 - $x0) + ($y1 - $y0))}]
+        puts [format "well %s %s area %.2f um2 perimeter %.2f um" $side $kind $area $perim]
+    }
+}
+
+select top cell
+set size [box values]
+puts [format "pair %.2f x %.2f um" [expr {([lindex $size 2] - [lindex $size 0]) / 200.0}] \
+    [expr {([lindex $size 3] - [lindex $size 1]) / 200.0}]]
+
+# One flat cell, so that the implants of the butted well taps are generated
+# against the diffusions of the devices beside them.
+flatten preamp_pair
+load preamp_pair
+file mkdir build/gds
+gds write build/gds/preamp_pair.gds
+quit -noprompt
