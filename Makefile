@@ -4,11 +4,12 @@
 
 SIGNOFF_CONFIG := signoff/powder_lag.toml
 
-.PHONY: all demo plots test measure-tests signoff clean
+.PHONY: all demo plots crossed test measure-tests signoff clean
 
-all: build/pcc_cosim.so
+all: build/pcc_cosim.so build/gds/preamp_pair.gds
 
 include rtl/build.mk
+include layout/layout.mk
 
 # ----------------------------------------------------------------------------
 # Demo: whole circuit in test mode at tt, PDEL = +10
@@ -28,6 +29,24 @@ plots: build/pcc_cosim.so
 	    build/signoff/powder_lag.sim.lock/spec/lock/tt/lock.txt --supply 1.8
 
 # ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+# The supplies apart cost most power at ff and 70 C, so the power bench runs
+# there and the others at tt.
+
+CROSSED_CONFIG  := benches/crossed_corners.toml
+CROSSED_CORNERS := ff_1v62_70c,ss_1v98_0c,sf_1v62_0c,sf_1v62_70c,fs_1v62_0c,fs_1v62_70c,tt_rc_high,tt_rc_low
+CROSSED_JOBS    ?= 2
+
+crossed:
+	@status=0; \
+	signoff sim $(CROSSED_CONFIG) gain loop noise startup offset skew --samples 0 -j $(CROSSED_JOBS) \
+	    --corner $(CROSSED_CORNERS),tt_avdd_high,tt_avdd_low --out build/signoff/crossed_corners || status=$$?; \
+	signoff sim $(CROSSED_CONFIG) power --samples 0 -j $(CROSSED_JOBS) \
+	    --corner $(CROSSED_CORNERS),ff_avdd_high,ff_avdd_low --out build/signoff/crossed_corners.power || status=$$?; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Test: what CI runs
 # ----------------------------------------------------------------------------
 
@@ -44,6 +63,8 @@ test:
 	$(MAKE) --no-print-directory measure-tests && \
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	echo "---- simulation time ----"; \
+	python3 tools/bench_cpu.py build/signoff/powder_lag || { [ $$status -ne 0 ] || status=1; }; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

@@ -59,7 +59,9 @@ Aout    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+esave none
 tran 1u 15.1m 0 2u
 wrdata lock.txt v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -38,5 +38,6 @@ let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))
 print out_dc_a_mv out_dc_b_mv
 ac dec 100 100 100e6
 wrdata loop.txt v(xdut.outa) v(mic_a) v(xdut.outb) v(mic_b)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -56,5 +56,6 @@ noise v(xdut.vref) Va dec 20 60 500
 setplot noise8
 let vref_uvrms = 1e6 * onoise_total
 print vref_uvrms
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -36,5 +36,6 @@ let supply_power = -v(avdd) * i(vavdd)
 meas tran power_w avg supply_power from=1m to=2m
 let power_uw = 1e6 * power_w
 print power_uw
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

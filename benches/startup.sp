@@ -3,7 +3,9 @@ powder-lag start-up from a supply ramp
 * startup.sp                       bias and preamp start-up, inputs at rest
 * ----------------------------------------------------------------------------
 * Both supplies and the reference current ramp in 10 us, the clock runs from
-* the start, and RST_N is released 1 ms after the ramp.
+* the start, and RST_N is released 1 ms after the ramp. The outputs settle
+* within about 0.2 ms. The record runs to 12 ms, past the 10 ms limit, so
+* an output that leaves the band again before the limit is still caught.
 
 .include ../spice/powder_lag.spice
 
@@ -35,7 +37,8 @@ Clb     SIGN_B 0       10f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
-tran 1u 30m 0 5u uic
+tran 1u 12m 0 5u uic
 wrdata startup.txt v(clk) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -58,7 +58,9 @@ Aout    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(acc9) v(acc8) v(acc7) v(acc6) v(acc5) v(acc4) v(acc3) v(acc2) v(acc1) v(acc0)
+esave none
 tran 1u 5.1m 0 2u
 wrdata update.txt v(clk) v(acc9) v(acc8) v(acc7) v(acc6) v(acc5) v(acc4) v(acc3) v(acc2) v(acc1) v(acc0)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -7,17 +7,47 @@
 .subckt preamp_pair AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF NWA PWA NWB PWB
 
 * reset driver
-* Minimum inverter, it only drives two switch gates.
+* Minimum inverter, it only drives small switch gates.
 XMIP   RST  RST_N AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMIN   RST  RST_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* channels
-XPA    AVDD AVSS INA OUTA RST VBP VBPC VBN VBNC VREF NWA PWA preamp
-XPB    AVDD AVSS INB OUTB RST VBP VBPC VBN VBNC VREF NWB PWB preamp
+* input connect driver
+* Slow pull-up, so the inputs reconnect only after the fast-start switches
+* and the input clamps have opened.
+XMDP   CONN RST  AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=4    as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMDN   CONN RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* ============================================================================
+* Input hold
+* ============================================================================
+* In reset each preamp input is cut from its pin and clamped to AVSS, the
+* mean of a microphone pin, so the fast-start switch stores that mean and
+* not the value that a tone has at the release. The clamps open with the
+* fast-start switches and the inputs reconnect a few nanoseconds later. A
+* swept switch across the pseudo-resistor cannot do this, because the whole
+* output swing across it makes it rectify.
+
+* input series switches, about 400 Ohm
+* Their noise and delay are negligible beside the 1 kOhm source.
+XMCA   INA  CONN PA   AVSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 as=0.58   ad=0.58   ps=4.58 pd=4.58
+XMCB   INB  CONN PB   AVSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 as=0.58   ad=0.58   ps=4.58 pd=4.58
+* input clamps
+XMGA   PA   RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMGB   PB   RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* ============================================================================
+* Channels
+* ============================================================================
+
+XPA    AVDD AVSS PA  OUTA RST VBP VBPC VBN VBNC VREF NWA PWA preamp
+XPB    AVDD AVSS PB  OUTB RST VBP VBPC VBN VBNC VREF NWB PWB preamp
 
 * wire load estimate, removed after extraction
 C_wire_RST   RST   AVSS 5f
 C_wire_RST_N RST_N AVSS 2f
+C_wire_CONN  CONN  AVSS 3f
+C_wire_PA    PA    AVSS 2f
+C_wire_PB    PB    AVSS 2f
 C_wire_VREF  VREF  AVSS 5f
 C_wire_VBP   VBP   AVSS 5f
 C_wire_VBPC  VBPC  AVSS 5f

@@ -18,7 +18,7 @@ XMD2P  TEST_DLY DLY_B  AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=0.5  L=4    as=0.14
 XMD2N  TEST_DLY DLY_B  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=0.5  L=4    as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * test enable, NAND of TEST and TEST_DLY
-XMA1P  EN_T_B  TEST     AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=1   L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+XMA1P  EN_T_B  TEST     AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1  as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long, TEST high can sit 0.36 V under AVDD
 XMA2P  EN_T_B  TEST_DLY AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=1   L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMA1N  EN_T_B  TEST     NA    AVSS  sky130_fd_pr__nfet_01v8 W=1   L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ stacked, twice the inverter width
 XMA2N  NA      TEST_DLY AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=1   L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -10,6 +10,7 @@ import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import bench_cpu  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -34,7 +35,9 @@ def write_table(path, names, columns):
 
 
 def clock(time, period=20e-6, high=1.8):
-    return numpy.where((time % period) < period / 2, high, 0.0)
+    """High in the first half of each period. The small lead keeps rounding
+    from moving an edge by one time step."""
+    return numpy.where(((time / period + 1e-6) % 1.0) < 0.5, high, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -71,7 +74,7 @@ def channel(time, delay, offset):
 def skew_table(path, delay_a, delay_b):
     """The tone starts at 0.1 ms, with a few small glitches on the inputs at
     that instant as the release of reset gives them."""
-    time = numpy.linspace(0, 20e-3, 400001)
+    time = numpy.linspace(0, 20e-3, 40001)
     source = numpy.where(time > 0.1e-3, 0.01 * numpy.sin(2 * math.pi * 150 * (time - 0.1e-3)), 0.0)
     glitch = (time > 0.09e-3) & (time < 0.1e-3)
     source[glitch] = 1e-5 * numpy.sin(2 * math.pi * 300e3 * time[glitch])
@@ -103,26 +106,61 @@ def test_offset_does_not_move_the_mean_delay(tmp_path):
 # Offset
 # ----------------------------------------------------------------------------
 
-def offset_table(path, trip_a, trip_b):
-    time = numpy.linspace(0, 5e-3, 500001)
+def offset_table(path, trips_a, trips_b, unsettled=0.0):
+    """Both inputs move down to -8 mV, ramp up to +8 mV and down to -4 mV at
+    0.16 mV a clock period. Each channel inverts and trips at the first of
+    its pair of levels on rising input and at the second on falling input.
+    Until the rising ramp begins, a channel still settling from its release
+    trips unsettled volts higher."""
+    time = numpy.arange(0, 5e-3, 0.5e-6)
     ramp = numpy.interp(time, [0, 0.5e-3, 1.5e-3, 3.5e-3, 5e-3], [0, 0, -8e-3, 8e-3, -4e-3])
-    clk = clock(time)
-    edges = numpy.floor(time / 20e-6) * 20e-6
+    edges = numpy.arange(0, 5e-3, 20e-6)
     held = numpy.interp(edges, time, ramp)
-    columns = [time, clk, ramp, ramp, numpy.where(held > trip_a, 0.0, 1.8), numpy.where(held > trip_b, 0.0, 1.8)]
+    columns = [time, clock(time), ramp, ramp]
+    for rising, falling in (trips_a, trips_b):
+        high, levels = True, []
+        for moment, value in zip(edges, held):
+            shift = unsettled if moment < 1.5e-3 else 0.0
+            high = value < (rising if high else falling) + shift
+            levels.append(1.8 if high else 0.0)
+        columns.append(numpy.array(levels)[numpy.minimum((time // 20e-6).astype(int), len(edges) - 1)])
     return write_table(path, ["time", "v(clk)", "v(mic_a)", "v(mic_b)", "v(sign_a)", "v(sign_b)"], columns)
 
 
 def test_offset_known_trip_points_both_signs(tmp_path):
-    found = figures(measure.offsets_mv(measure.read_table(offset_table(tmp_path / "a.txt", 1.3e-3, -2.1e-3)), 0.9, 0.6e-3))
+    table = measure.read_table(offset_table(tmp_path / "a.txt", (1.5e-3, 1.1e-3), (-1.9e-3, -2.3e-3)))
+    found = figures(measure.offsets_mv(table, 0.9, 0.6e-3))
     assert found["offset_a_mv"] == pytest.approx(1.3, abs=0.1)
     assert found["offset_b_mv"] == pytest.approx(-2.1, abs=0.1)
-    found = figures(measure.offsets_mv(measure.read_table(offset_table(tmp_path / "b.txt", -2.1e-3, 1.3e-3)), 0.9, 0.6e-3))
+    assert found["offset_difference_mv"] == pytest.approx(3.4, abs=0.1)
+    table = measure.read_table(offset_table(tmp_path / "b.txt", (-1.9e-3, -2.3e-3), (1.5e-3, 1.1e-3)))
+    found = figures(measure.offsets_mv(table, 0.9, 0.6e-3))
     assert found["offset_a_mv"] == pytest.approx(-2.1, abs=0.1)
+    assert found["offset_difference_mv"] == pytest.approx(-3.4, abs=0.1)
+
+
+def test_offset_reads_each_trip_on_its_own_ramp(tmp_path):
+    table = measure.read_table(offset_table(tmp_path / "a.txt", (1.5e-3, 1.1e-3), (0.0, 0.0)))
+    time = measure.column(table, "time")
+    rising, falling = measure.trip_point(time, table["v(mic_a)"], table["v(sign_a)"], table["v(clk)"], 0.9, 0.6e-3)
+    assert rising == pytest.approx(1.5e-3, abs=0.1e-3)
+    assert falling == pytest.approx(1.1e-3, abs=0.1e-3)
+    cut = time < 3.4e-3
+    with pytest.raises(measure.MeasureError):
+        measure.trip_point(time[cut], table["v(mic_a)"][cut], table["v(sign_a)"][cut], table["v(clk)"][cut], 0.9, 0.6e-3)
+
+
+def test_offset_skips_the_first_descent(tmp_path):
+    """A trip below the input at the start is crossed while the input first
+    moves down, by a channel that has not settled; only the ramps count."""
+    table = measure.read_table(offset_table(tmp_path / "a.txt", (-2.0e-3, -2.4e-3), (0.4e-3, 0.0), unsettled=0.6e-3))
+    found = figures(measure.offsets_mv(table, 0.9, 0.6e-3))
+    assert found["offset_a_mv"] == pytest.approx(-2.2, abs=0.1)
+    assert found["offset_b_mv"] == pytest.approx(0.2, abs=0.1)
 
 
 def test_offset_without_a_flip_fails(tmp_path):
-    table = measure.read_table(offset_table(tmp_path / "a.txt", 20e-3, 0.0))
+    table = measure.read_table(offset_table(tmp_path / "a.txt", (20e-3, 19e-3), (0.0, 0.0)))
     with pytest.raises(measure.MeasureError):
         measure.offsets_mv(table, 0.9, 0.6e-3)
 
@@ -134,7 +172,7 @@ def test_offset_without_a_flip_fails(tmp_path):
 def settle_table(path, tau_a, tau_b, kick=0.0):
     """Two outputs settling from 0.5 V away, with a kickback spike of kick
     volts in the 2 us after every rising clock edge."""
-    time = numpy.linspace(0, 30e-3, 300001)
+    time = numpy.linspace(0, 30e-3, 30001)
     reference = numpy.full_like(time, 0.9)
     spike = numpy.where(((time % 20e-6) > 0.2e-6) & ((time % 20e-6) < 2.2e-6), kick, 0.0)
     columns = [time, clock(time), reference + 0.5 * numpy.exp(-time / tau_a) + spike,
@@ -166,7 +204,7 @@ def test_settle_never_reached_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def supply_table(path, move_a, move_b, ripple_a, ripple_b):
-    time = numpy.linspace(0, 10e-3, 100001)
+    time = numpy.linspace(0, 10e-3, 10001)
     reference = 0.9 + numpy.where(time > 7e-3, -0.05, 0.0)
     bump = numpy.where(time > 7e-3, numpy.exp(-(time - 7e-3) / 0.2e-3), 0.0)
     wave = numpy.where((time > 1e-3) & (time < 6e-3), numpy.sin(2 * math.pi * 1e3 * time), 0.0)
@@ -184,7 +222,7 @@ def test_supply_step_and_ripple_worst_of_both_orders(tmp_path):
 
 
 def burst_table(path, shift_a, shift_b):
-    time = numpy.linspace(0, 0.1, 100001)
+    time = numpy.linspace(0, 0.1, 10001)
     wave = 0.025 * numpy.sin(2 * math.pi * 60 * time)
     columns = [time, 0.9 + shift_a + wave, 0.9 + shift_b - wave, numpy.full_like(time, 0.9)]
     return write_table(path, ["time", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
@@ -197,6 +235,140 @@ def test_burst_shift_known_means_both_orders(tmp_path):
         assert found["swing_a_mv"] == pytest.approx(25.0, abs=0.3)
     found = figures(measure.burst_shift(measure.read_table(burst_table(tmp_path / "c.txt", -0.03, 0.0)), 0.1 - 1 / 60))
     assert found["shift_a_mv"] == pytest.approx(-30.0, abs=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Release during sound
+# ----------------------------------------------------------------------------
+
+RELEASE = 20e-3
+
+
+def release_run(path, tones, offsets, leads, onset=RELEASE):
+    """Inverting channels of gain 10 and 2 us delay. tones maps each channel
+    to its frequency and amplitude; offsets and leads map it to the output
+    offset in volts and the extra lead in seconds, as functions of the time
+    after onset (negative before it)."""
+    time = numpy.arange(0, 0.16, 5e-6)
+    after = time - onset
+    names, sources, outputs = ["time", "v(mic_a)", "v(mic_b)", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], [], []
+    for name in ("a", "b"):
+        frequency, amplitude = tones[name]
+        sources.append(amplitude * numpy.sin(2 * math.pi * frequency * time))
+        shifted = time - 2e-6 + leads[name](after)
+        outputs.append(0.9 + 0.001 + offsets[name](after) - 10 * amplitude * numpy.sin(2 * math.pi * frequency * shifted))
+    return measure.read_table(write_table(path, names, [time] + sources + outputs + [numpy.full_like(time, 0.9)]))
+
+
+def none(after):
+    return numpy.zeros_like(after)
+
+
+def late_step(after):
+    """10 mV until 40 ms after the release."""
+    return numpy.where(after < 40e-3, 0.01, 0.0)
+
+
+def fast_decay(after):
+    """10 mV decaying with 5 ms from the release."""
+    return numpy.where(after < 0, 0.0, 0.01 * numpy.exp(-numpy.maximum(after, 0) / 5e-3))
+
+
+def slow_lead(after):
+    """100 us decaying with 10 ms from the release."""
+    return numpy.where(after < 0, 0.0, 100e-6 * numpy.exp(-numpy.maximum(after, 0) / 10e-3))
+
+
+def release_figures(tmp_path, tones, offsets, leads):
+    released = release_run(tmp_path / "released.txt", tones, offsets, leads)
+    reference = release_run(tmp_path / "reference.txt", tones, {"a": none, "b": none}, {"a": none, "b": none})
+    found, name = measure.release_case(released, reference, RELEASE, 1 / 150, 2.5e-3, 1e-6)
+    return figures(found), name
+
+
+def test_release_known_settling_both_orders(tmp_path):
+    # A 10 mV step held for 40 ms leaves every 60 Hz window that starts before
+    # 40 ms - T/4 out of band. 10 mV decaying with 5 ms leaves a 150 Hz window
+    # mean of 5.52 mV e^(-t/5 ms), in band after 3.96 ms.
+    loud, quiet = (60, 0.05), (150, 0.01)
+    found, name = release_figures(tmp_path, {"a": loud, "b": quiet}, {"a": late_step, "b": fast_decay}, {"a": none, "b": none})
+    assert name == "b"
+    assert found["settle_a_ms"] == pytest.approx(40 - 1e3 / 240, abs=0.2)
+    assert found["settle_b_ms"] == pytest.approx(3.96, abs=0.1)
+    assert found["delay_b_us"] == pytest.approx(2.0, abs=0.05)
+    found, name = release_figures(tmp_path, {"a": quiet, "b": loud}, {"a": fast_decay, "b": late_step}, {"a": none, "b": none})
+    assert name == "a"
+    assert found["settle_a_ms"] == pytest.approx(3.96, abs=0.1)
+    assert found["settle_b_ms"] == pytest.approx(40 - 1e3 / 240, abs=0.2)
+
+
+def test_release_known_delay_settling_both_orders(tmp_path):
+    # A lead of 100 us e^(-t/10 ms), averaged over a rise and the next fall,
+    # is within 1 us after 44.5 ms, and the next pair starts within half a
+    # period of 150 Hz.
+    loud, quiet = (60, 0.05), (150, 0.01)
+    found, name = release_figures(tmp_path, {"a": loud, "b": quiet}, {"a": none, "b": none}, {"a": none, "b": slow_lead})
+    assert name == "b"
+    assert 44.3 < found["delay_b_ms"] < 48.0
+    found, name = release_figures(tmp_path, {"a": quiet, "b": loud}, {"a": none, "b": none}, {"a": slow_lead, "b": none})
+    assert name == "a"
+    assert 44.3 < found["delay_a_ms"] < 48.0
+
+
+def test_release_follows_the_drift_of_the_reference(tmp_path):
+    # Both outputs drift by 0.1 V/s from the instant that their tones reach
+    # them; the release run's lags the reference's by RELEASE.
+    def drift(after):
+        return numpy.maximum(after, 0) * 0.1
+
+    tones = {"a": (60, 0.05), "b": (150, 0.01)}
+    released = release_run(tmp_path / "released.txt", tones, {"a": drift, "b": drift}, {"a": none, "b": none})
+    reference = release_run(tmp_path / "reference.txt", tones, {"a": drift, "b": drift}, {"a": none, "b": none}, onset=0.0)
+    found = figures(measure.release_case(released, reference, RELEASE, 1 / 150, 2.5e-3, 1e-6)[0])
+    assert found["settle_a_ms"] == pytest.approx(0.0, abs=0.01)
+    assert found["residue_b_mv"] == pytest.approx(0.0, abs=0.05)
+    assert found["drift_a_mv"] > 10
+
+
+def test_release_offset_sign_is_kept(tmp_path):
+    def low(after):
+        return numpy.where(after < 0, 0.0, -0.002)
+
+    found, _ = release_figures(tmp_path, {"a": (60, 0.05), "b": (150, 0.01)}, {"a": low, "b": none}, {"a": none, "b": none})
+    assert found["residue_a_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert found["settle_a_ms"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_release_that_never_settles_fails(tmp_path):
+    def stuck(after):
+        return numpy.where(after < 0, 0.0, 0.004)
+
+    def open_switch(after):
+        return numpy.where(after < 0, 0.0, 50e-6)
+
+    tones = {"a": (60, 0.05), "b": (150, 0.01)}
+    with pytest.raises(measure.MeasureError):
+        release_figures(tmp_path, tones, {"a": stuck, "b": none}, {"a": none, "b": none})
+    with pytest.raises(measure.MeasureError):
+        release_figures(tmp_path, tones, {"a": none, "b": none}, {"a": none, "b": open_switch})
+
+
+def test_release_needs_one_delay_channel(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        release_figures(tmp_path, {"a": (150, 0.05), "b": (150, 0.01)}, {"a": none, "b": none}, {"a": none, "b": none})
+
+
+def test_release_command_line(tmp_path):
+    tones = {"a": (60, 0.05), "b": (150, 0.01)}
+    release_run(tmp_path / "released.txt", tones, {"a": late_step, "b": none}, {"a": none, "b": none})
+    release_run(tmp_path / "reference.txt", tones, {"a": none, "b": none}, {"a": none, "b": none})
+    paths = [str(tmp_path / "released.txt"), str(tmp_path / "reference.txt")]
+    options = ["--start", str(RELEASE), "--band", "2.5e-3"]
+    assert measure.main(["release"] + paths + options) == 0
+    assert measure.main(["release"] + paths[:1] + options) == 1
+    assert measure.main(["release"] + paths + paths[:1] + options) == 1
+    assert measure.main(["release", paths[0], str(tmp_path / "absent.txt")] + options) == 1
+    assert measure.main(["burst"] + paths + ["--start", "0.1"]) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -292,3 +464,43 @@ def test_missing_column_fails(tmp_path):
 def test_logic_figure_without_threshold_fails(tmp_path):
     path = word_table(tmp_path / "a.txt", "code", 8, [1, 2, 3])
     assert measure.main(["lock", path]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Simulation time table
+# ----------------------------------------------------------------------------
+
+
+def run_folder(root, bench, corner, cpus, wall):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    lines = [f" Reference value :  2.9e-05Total cpu time (seconds) = {cpu}" for cpu in cpus]
+    (folder / "run.log").write_text("\n".join(["Circuit: * run"] + lines + ["Note: done"]) + "\n")
+    start = 1.7e9
+    os.utime(folder / "run.log.cmd", (start, start))
+    os.utime(folder / "run.log", (start + wall, start + wall))
+
+
+def test_bench_cpu_sums_each_bench(tmp_path):
+    run_folder(tmp_path, "offset", "tt", [20.5], 22.0)
+    run_folder(tmp_path, "offset", "ss_cold", [30.0], 31.0)
+    run_folder(tmp_path, "lock", "tt", [100.0, 50.0], 160.0)
+    run_folder(tmp_path, "gain", "tt", [], 4.0)
+    rows = {row[0]: row for row in bench_cpu.table(bench_cpu.run_times(str(tmp_path)))}
+    assert rows["offset"][1:] == (2, pytest.approx(50.5), pytest.approx(30.0), pytest.approx(53.0), pytest.approx(31.0))
+    assert rows["lock"][2] == pytest.approx(150.0)
+    assert rows["gain"][2] is None and rows["gain"][4] == pytest.approx(4.0)
+    assert [row[0] for row in bench_cpu.table(bench_cpu.run_times(str(tmp_path)))][:2] == ["lock", "offset"]
+
+
+def test_bench_cpu_without_runs_fails(tmp_path):
+    assert bench_cpu.main([str(tmp_path / "absent")]) == 1
+    (tmp_path / "spec").mkdir()
+    assert bench_cpu.main([str(tmp_path)]) == 1
+
+
+def test_ngspice_cpu_outside_ngspice_fails():
+    with pytest.raises(bench_cpu.TableError):
+        bench_cpu.ngspice_cpu(os.getpid())
+    assert bench_cpu.main(["--ngspice"]) == 1

@@ -125,29 +125,43 @@ def skew_us(table, start, period):
 
 
 def trip_point(time, source, decision, clock, threshold, start):
-    """Input level at which an inverting channel's decision flips. Each flip
-    is placed midway between the input just before the clock edge that made
-    it and just before the edge before, clear of the kickback that follows
-    an edge. Rising and falling ramps are averaged, so a lag or hysteresis
-    of the channel cancels."""
+    """Input levels at which an inverting channel's decision flips on a
+    rising and on a falling ramp. Each flip is placed midway between the
+    input just before the clock edge that made it and just before the edge
+    before, clear of the kickback that follows an edge. The rising trip is
+    read only on the ramp from the lowest input before the highest one up
+    to it, and the falling trip only on the ramp down from the highest input
+    to the lowest after it, so a flip while the input first moves down to
+    the ramp is never taken."""
     edges = crossings(time, clock, threshold, "rise")
     edges = edges[edges >= start]
     if len(edges) < 3:
         raise MeasureError("fewer than three clock edges after the start")
     level = sample(time, decision, edges + 0.45 * numpy.min(numpy.diff(edges))) > threshold
     value = sample(time, source, edges - 0.2e-6)
+
+    top = int(numpy.argmax(value))
+    bottom = int(numpy.argmin(value[:top + 1]))
+    end = top + int(numpy.argmin(value[top:]))
     flips = numpy.nonzero(level[1:] != level[:-1])[0] + 1
-    rising = [(value[i] + value[i - 1]) / 2 for i in flips if not level[i] and value[i] > value[i - 1]]
-    falling = [(value[i] + value[i - 1]) / 2 for i in flips if level[i] and value[i] < value[i - 1]]
+    rising = [(value[i] + value[i - 1]) / 2 for i in flips if bottom < i <= top and not level[i]]
+    falling = [(value[i] + value[i - 1]) / 2 for i in flips if top < i <= end and level[i]]
     if not rising or not falling:
-        raise MeasureError(f"the decision flipped {len(rising)} times on rising input and {len(falling)} on falling")
-    return (rising[0] + falling[0]) / 2
+        raise MeasureError(f"the decision flipped {len(rising)} times on the rising ramp and {len(falling)} on the falling one")
+    return rising[0], falling[0]
 
 
 def offsets_mv(table, threshold, start):
+    """Offset of each channel, the mean of its rising and falling trips, so
+    a lag or hysteresis of the channel cancels, and the offset of channel A
+    less that of channel B."""
     time, clock = column(table, "time"), column(table, "v(clk)")
-    return [(f"offset_{name}_mv", 1e3 * trip_point(time, column(table, f"v(mic_{name})"), column(table, f"v(sign_{name})"), clock, threshold, start))
-            for name in ("a", "b")]
+    trips = {}
+    for name in ("a", "b"):
+        rising, falling = trip_point(time, column(table, f"v(mic_{name})"), column(table, f"v(sign_{name})"), clock, threshold, start)
+        trips[name] = (rising + falling) / 2
+    return [("offset_a_mv", 1e3 * trips["a"]), ("offset_b_mv", 1e3 * trips["b"]),
+            ("offset_difference_mv", 1e3 * (trips["a"] - trips["b"]))]
 
 
 def settle_ms(table, band, threshold):
@@ -209,6 +223,113 @@ def burst_shift(table, start):
         figures += [(f"swing_{name}_mv", 1e3 * numpy.ptp(error[inside]) / 2), (f"shift_{name}_mv", 1e3 * mean)]
     worst = max(abs(value) for name, value in figures if name.startswith("shift"))
     return figures + [("shift_mv", worst)]
+
+
+def tone_period(time, source):
+    """Period of a running tone, twice the median spacing of its zero
+    crossings."""
+    moments = numpy.sort(numpy.concatenate([crossings(time, source, 0.0, edge) for edge in ("rise", "fall")]))
+    if len(moments) < 3:
+        raise MeasureError("the tone crosses zero fewer than three times")
+    return 2 * float(numpy.median(numpy.diff(moments)))
+
+
+def period_means(time, value, period, start):
+    """Mean of value over every whole period that starts at or after start,
+    the windows a hundredth of a period apart. Returns their starts and
+    means."""
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (value[1:] + value[:-1]) / 2)))
+    starts = numpy.arange(start, time[-1] - period, period / 100)
+    if start < time[0] or len(starts) < 2:
+        raise MeasureError(f"the record holds no whole period of {period * 1e3:.3g} ms after {start} s")
+    means = (numpy.interp(starts + period, time, area) - numpy.interp(starts, time, area)) / period
+    return starts, means
+
+
+def time_within(moments, errors, tolerance, start, what):
+    """Time from start until the first of the moments after which every
+    error stays within tolerance. The last error must be within, or the
+    record never shows the settling."""
+    if len(errors) == 0:
+        raise MeasureError(f"no reading of the {what} after {start} s")
+    outside = numpy.nonzero(numpy.abs(errors) > tolerance)[0]
+    if len(outside) and outside[-1] == len(errors) - 1:
+        raise MeasureError(f"the {what} is still {abs(errors[-1]):.3g} off at the end of the record")
+    first = moments[outside[-1] + 1] if len(outside) else moments[0]
+    return max(first - start, 0.0)
+
+
+def edge_delays(time, source, output, reference, start, period):
+    """Delay of every output crossing after start from the nearest input
+    crossing of the opposite sense, as in channel_delay, with its time and
+    sense, in time order."""
+    edges = []
+    for out_edge, in_edge in (("rise", "fall"), ("fall", "rise")):
+        inputs = crossings(time, source, 0.0, in_edge)
+        outputs = crossings(time, output - reference, 0.0, out_edge)
+        for moment in outputs[outputs >= start]:
+            if len(inputs) == 0:
+                break
+            delay = moment - inputs[numpy.argmin(numpy.abs(inputs - moment))]
+            if abs(delay) < period / 4:
+                edges.append((moment, delay, out_edge))
+    return sorted(edges)
+
+
+def release_case(released, reference, start, delay_period, band, tolerance):
+    """Recovery of both channels from a release at start, against a run held
+    out of reset whose tones start with its record. Each channel settles
+    when the mean of its output against VCMP over every whole tone period
+    stays within band of the reference's mean over the period that starts
+    as long after its tones. A loud tone makes that mean drift for seconds,
+    so the reference's last period is no settled level. The channel whose
+    tone has delay_period also settles in delay, when the mean of each
+    rising and the next falling delay stays within tolerance of the
+    reference's delay. Returns the settling times, the offsets left at the
+    end, the reference's drift and the name of the delay channel."""
+    figures, timed = [], []
+    for name in ("a", "b"):
+        period = tone_period(column(reference, "time"), column(reference, f"v(mic_{name})"))
+        time, errors = output_errors(reference)
+        levels = period_means(time, errors[name], period, time[0])[1]
+        time, errors = output_errors(released)
+        starts, means = period_means(time, errors[name], period, start)
+        count = min(len(levels), len(means))
+        starts, means, levels = starts[:count], means[:count], levels[:count]
+        settle = time_within(starts, means - levels, band, start, f"mean of output {name}")
+        figures += [(f"settle_{name}_ms", settle * 1e3), (f"residue_{name}_mv", (means[-1] - levels[-1]) * 1e3),
+                    (f"drift_{name}_mv", (levels[-1] - levels[0]) * 1e3)]
+        if abs(period - delay_period) < 0.05 * delay_period:
+            timed.append((name, period))
+    if len(timed) != 1:
+        raise MeasureError(f"{len(timed)} channels carry a tone of period {delay_period * 1e3:.4g} ms")
+    name, period = timed[0]
+
+    settled = channel_delay(column(reference, "time"), column(reference, f"v(mic_{name})"), column(reference, f"v(xdut.out{name})"),
+                            column(reference, "v(xdut.vcmp)"), period, period)
+    edges = edge_delays(column(released, "time"), column(released, f"v(mic_{name})"), column(released, f"v(xdut.out{name})"),
+                        column(released, "v(xdut.vcmp)"), start, period)
+    pairs = [(first[0], (first[1] + second[1]) / 2) for first, second in zip(edges, edges[1:]) if first[2] != second[2]]
+    moments = numpy.array([moment for moment, _ in pairs])
+    errors = numpy.array([delay - settled for _, delay in pairs])
+    delay = time_within(moments, errors, tolerance, start, f"delay of channel {name}")
+    return figures + [(f"delay_{name}_us", settled * 1e6), (f"delay_{name}_ms", delay * 1e3)], name
+
+
+def release_recovery(tables, start, delay_period, band, tolerance):
+    """Figures of release_case for each pair of release and reference
+    tables. Every channel's settling time is printed as release_settle_ms
+    and every delay settling time as release_delay_ms, so each is judged."""
+    if len(tables) == 0 or len(tables) % 2:
+        raise MeasureError(f"{len(tables)} tables; the release figure takes a release and a reference table for each case")
+    figures = []
+    for case in range(len(tables) // 2):
+        found, name = release_case(tables[2 * case], tables[2 * case + 1], start, delay_period, band, tolerance)
+        values = dict(found)
+        figures += [(f"case{case + 1}_{key}", value) for key, value in found]
+        figures += [("release_settle_ms", values["settle_a_ms"]), ("release_settle_ms", values["settle_b_ms"]),
+                    ("release_delay_ms", values[f"delay_{name}_ms"])]
+    return figures
 
 
 def code_samples(table, threshold, prefix, width, start):
@@ -286,8 +407,9 @@ def margins(table, reference_hz):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["skew", "offset", "settle", "lock", "update", "loop", "trace", "supply", "burst"])
+    parser.add_argument("figure", choices=["skew", "offset", "settle", "lock", "update", "loop", "trace", "supply", "burst", "release"])
     parser.add_argument("table")
+    parser.add_argument("more", nargs="*", help="release: the reference table, then a release and a reference table for each further case")
     parser.add_argument("--supply", type=float, help="logic supply in volts, read at half its value")
     parser.add_argument("--start", type=float, default=0.0, help="seconds before which nothing is read")
     parser.add_argument("--band", type=float, default=0.02, help="settling band in volts")
@@ -298,10 +420,13 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=1e-3, help="seconds between trace points, or the supply step's time")
     parser.add_argument("--settle", type=float, default=2e-3, help="seconds read after the supply step")
     parser.add_argument("--ripple", type=float, default=0.0, help="start of the supply ripple in seconds")
+    parser.add_argument("--tolerance", type=float, default=1e-6, help="delay tolerance in seconds")
     args = parser.parse_args(argv)
 
     try:
         table = read_table(args.table)
+        if args.more and args.figure != "release":
+            raise MeasureError("this figure reads one table")
         if args.figure in ("offset", "lock", "update", "trace", "settle") and not args.supply:
             raise MeasureError("this figure needs --supply")
         threshold = args.supply / 2 if args.supply else None
@@ -315,6 +440,8 @@ def main(argv=None):
             "trace": lambda: code_trace(table, threshold, args.step),
             "supply": lambda: supply_steps(table, args.step, args.settle, args.ripple),
             "burst": lambda: burst_shift(table, args.start),
+            "release": lambda: release_recovery([table] + [read_table(path) for path in args.more], args.start, args.period,
+                                                args.band, args.tolerance),
         }[args.figure]()
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
