@@ -2,7 +2,8 @@
 # Makefile                         powder-lag build, demo and sign-off
 # ----------------------------------------------------------------------------
 
-SIGNOFF_CONFIG := signoff/powder_lag.toml
+SIGNOFF_CONFIG  := signoff/powder_lag.toml
+SIGNOFF_CONFIGS := signoff/preamp_pair.toml signoff/powder_lag.toml
 
 .PHONY: all demo plots crossed test measure-tests signoff clean
 
@@ -53,8 +54,13 @@ crossed:
 measure-tests:
 	python3 -m pytest -q tests
 
-signoff: build/pcc_cosim.so
-	signoff run $(SIGNOFF_CONFIG)
+# Every configuration runs whole, even after one has failed.
+signoff: build/pcc_cosim.so build/gds/preamp_pair.gds
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test:
 	@start=$$(date +%s); \
@@ -64,7 +70,9 @@ test:
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	echo "---- simulation time ----"; \
-	python3 tools/bench_cpu.py build/signoff/powder_lag || { [ $$status -ne 0 ] || status=1; }; \
+	for folder in build/signoff/preamp_pair build/signoff/powder_lag; do \
+	    python3 tools/bench_cpu.py $$folder || { [ $$status -ne 0 ] || status=1; }; \
+	done; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

@@ -45,5 +45,6 @@ set wr_vecnames
 save v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 tran 1u 83.4m 0 5u
 wrdata burst.txt v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

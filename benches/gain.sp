@@ -32,8 +32,8 @@ let out_dc_a_mv = 1e3 * (v(xdut.outa) - v(xdut.vcmp))
 let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))
 let vref_v = v(xdut.vref)
 let vcmp_v = v(xdut.vcmp)
-let tail_vsd_a_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpa.xota.cs))
-let tail_vsd_b_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpb.xota.cs))
+let tail_vsd_a_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpa_xota_cs))
+let tail_vsd_b_mv = 1e3 * (v(avdd) - v(xdut.xpre.xpb_xota_cs))
 print out_dc_a_mv out_dc_b_mv vref_v vcmp_v tail_vsd_a_mv tail_vsd_b_mv
 let out_dc_mv = out_dc_a_mv
 print out_dc_mv

@@ -51,5 +51,6 @@ let gain_db = gain_a_db
 print gain_db
 let gain_db = gain_b_db
 print gain_db
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

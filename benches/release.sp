@@ -5,11 +5,14 @@ powder-lag recovery from a release of RST_N during sound
 * Two cases, each a reference run and a release run. Case 1 has 100 mVpp at
 * 60 Hz on MIC_A and 20 mVpp at 150 Hz on MIC_B, case 2 the reverse. Both
 * tones are cosines. In the release run RST_N rises at 1/30 s, the first
-* common positive peak after a whole period of each. The reference run holds
-* RST_N high from the start, and its tones start there at their peak. Both
-* runs last 140 ms after the tones reach the preamps, because from that
-* instant the output mean under a loud tone drifts, by about 0.12 V/s at
-* ff_hot. The comparators load the outputs with the clock held low.
+* common positive peak after a whole period of each. The reference run
+* releases RST_N at 1 us with its inputs quiet, as the pins are meant to be
+* at a release, and its tones start at 2 us at their peak. Both runs release
+* the same charge from the fast-start switches, so they differ only by the
+* sound present in reset. Both runs last 140 ms after the tones reach the
+* preamps, because from that instant the output mean under a loud tone
+* drifts, by about 0.12 V/s at ff_hot. The comparators load the outputs with
+* the clock held low.
 
 .include ../spice/powder_lag.spice
 
@@ -26,19 +29,19 @@ powder-lag recovery from a release of RST_N during sound
 
 Vavdd   AVDD   0       {vdd}
 Iref    IREF   0       100n
-Vrst    RST_S  0       PULSE({held * dvdd} {dvdd} {release} 100n 100n 1 2)
+Vrst    RST_S  0       PULSE(0 {dvdd} {(1 - held) * release + held * 1u} 100n 100n 1 2)
 Rrst    RST_S  RST_N   1k
 Vtest   TEST_S 0       0
 Rtest   TEST_S TEST    1k
 Vclk    CLK_S  0       0
 Rclk    CLK_S  CLK     1k
-* In the reference run a ramp of 1 us cancels the cosine's value at the
-* start, so its operating point sees a quiet input.
+* In the reference run a step cancels the cosine until 2 us and a ramp of
+* 1 us lets it in, so the operating point and the release see a quiet input.
 Va      TONE_A 0       SIN(0 {amp_a} {tone_a} 0 0 90)
-Vsa     SRC_A  TONE_A  PULSE({-held * amp_a} 0 0 1u 1u 1 2)
+Vsa     SRC_A  TONE_A  PULSE({-held * amp_a} 0 {held * 2u} 1u 1u 1 2)
 Ra      SRC_A  MIC_A   1k
 Vb      TONE_B 0       SIN(0 {amp_b} {tone_b} 0 0 90)
-Vsb     SRC_B  TONE_B  PULSE({-held * amp_b} 0 0 1u 1u 1 2)
+Vsb     SRC_B  TONE_B  PULSE({-held * amp_b} 0 {held * 2u} 1u 1u 1 2)
 Rb      SRC_B  MIC_B   1k
 
 Xdut    AVDD 0 IREF MIC_A MIC_B CLK RST_N TEST SIGN_A SIGN_B  powder_lag
@@ -71,5 +74,6 @@ alterparam held = 0
 reset
 tran 25u 173.4m 0 25u
 wrdata release_2.txt v(mic_a) v(mic_b) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -40,5 +40,6 @@ set wr_vecnames
 save v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 tran 1u 24m 0 5u
 wrdata supply.txt v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -411,7 +411,7 @@ set input_row {
 }
 # reset and input connect drivers, drawn once at the outer end of channel A
 set shared_p {
-    XMIP  0.84  0.15 1 {RST AVDD}             RST_N AVDD
+    XMIP  0.42  2    1 {RST AVDD}             RST_N AVDD
     XMDP  0.42  4    1 {CONN AVDD}            RST  AVDD
 }
 set shared_n {

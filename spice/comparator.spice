@@ -10,7 +10,7 @@
 * The first stage sees the 100 ns pad edge. It is long and narrow to keep the
 * crossover charge of each edge small against the switched charge.
 
-XMCP1  clock_b   CLK       AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, limits crossover on slow edge
+XMCP1  clock_b   CLK       AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=2    as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, limits crossover and leaks little with CLK from a lower supply
 XMCN1  clock_b   CLK       AVSS     AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, limits crossover on slow edge
 XMCP2  clock     clock_b   AVDD     AVDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives tail and precharge gates, L=0.35 for leakage
 XMCN2  clock     clock_b   AVSS     AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, fall edge not critical

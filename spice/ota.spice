@@ -36,14 +36,4 @@ XM8   D8    X     AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=25   L=4  as=7.25   ad=7
 XM7C  X     VBPC  D7    AVDD  sky130_fd_pr__pfet_01v8 W=62.5 L=1  as=18.125 ad=18.125 ps=125.58 pd=125.58
 XM8C  OUT   VBPC  D8    AVDD  sky130_fd_pr__pfet_01v8 W=62.5 L=1  as=18.125 ad=18.125 ps=125.58 pd=125.58
 
-* wire load estimate, removed after extraction
-C_wire_CS   CS   AVSS 3f
-C_wire_N1   N1   AVSS 2f
-C_wire_N2   N2   AVSS 2f
-C_wire_D5   D5   AVSS 1f
-C_wire_D6   D6   AVSS 1f
-C_wire_D7   D7   AVSS 1f
-C_wire_D8   D8   AVSS 1f
-C_wire_X    X    AVSS 3f
-
 .ends ota

@@ -94,18 +94,9 @@ XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.29   ad=0
 * fast-start switch, closed while RST is high
 * A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used,
 * in the p-well of the nfet pair. It shares its SUM diffusion with XMN1, so
-* each carries half of it. Minimum size keeps the charge injected at
-* release under 1 mV at the output.
+* each carries half of it. Minimum size for the charge it injects at
+* release, which still moves the output about 9 mV at tt (0.9 mV at the
+* input) and decays with the pseudo-resistor.
 XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.145  ad=0.1218 ps=1.29   pd=1.42
-
-* wire load estimate, removed after extraction
-C_wire_SUM  SUM  AVSS 3f
-C_wire_FOL  FOL  AVSS 2f
-C_wire_FP   FP   AVSS 1f
-C_wire_MID  MID  AVSS 1f
-C_wire_MIDN MIDN AVSS 1f
-
-C_wire_OUT  OUT  AVSS 5f
-C_wire_IN   IN   AVSS 3f
 
 .ends preamp

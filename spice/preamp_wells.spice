@@ -12,15 +12,16 @@
 .subckt preamp_wells AVSS VREF NWA PWA NWB PWB
 
 * pfet pair n-wells to substrate, kit model pd2nw
-XJNWA  AVSS NWA  junction_nw area=6   perim=10
-XJNWB  AVSS NWB  junction_nw area=6   perim=10
+XJNWA  AVSS NWA  junction_nw  area=3.33  perim=9.60
+XJNWB  AVSS NWB  junction_nw  area=3.33  perim=9.60
 
-* nfet pair p-wells to their deep n-well on VREF, kit model pw2dn
-XJPWA  PWA  VREF junction_pw area=30  perim=30
-XJPWB  PWB  VREF junction_pw area=30  perim=30
+* nfet pair p-wells to their deep n-wells on VREF, kit model pw2dn
+XJPWA  PWA  VREF junction_pw  area=22.64 perim=28.76
+XJPWB  PWB  VREF junction_pw  area=22.64 perim=28.76
 
-* deep n-well to substrate, kit model ps2dn
-XJDNW  AVSS VREF junction_dnw area=150 perim=60
+* deep n-wells to substrate, one a channel, kit model ps2dn
+XJDNWA AVSS VREF junction_dnw area=59.12 perim=37.56
+XJDNWB AVSS VREF junction_dnw area=59.12 perim=37.56
 
 .ends preamp_wells
 

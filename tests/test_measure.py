@@ -315,6 +315,20 @@ def test_release_known_delay_settling_both_orders(tmp_path):
     assert 44.3 < found["delay_a_ms"] < 48.0
 
 
+def test_release_delay_cancels_crosstalk_alike_in_both_runs(tmp_path):
+    # A lead of 1.5 us at 30 Hz after the tones start, in both runs, is the
+    # other channel's crosstalk; against the reference's mean delay it would
+    # hold the figure out of tolerance to the end.
+    def beat(after):
+        return 1.5e-6 * numpy.sin(2 * math.pi * 30 * after)
+
+    tones = {"a": (60, 0.05), "b": (150, 0.01)}
+    released = release_run(tmp_path / "released.txt", tones, {"a": none, "b": none}, {"a": none, "b": beat})
+    reference = release_run(tmp_path / "reference.txt", tones, {"a": none, "b": none}, {"a": none, "b": beat}, onset=0.0)
+    found = figures(measure.release_case(released, reference, RELEASE, 1 / 150, 2.5e-3, 1e-6)[0])
+    assert found["delay_b_ms"] < 4
+
+
 def test_release_follows_the_drift_of_the_reference(tmp_path):
     # Both outputs drift by 0.1 V/s from the instant that their tones reach
     # them; the release run's lags the reference's by RELEASE.

@@ -276,17 +276,28 @@ def edge_delays(time, source, output, reference, start, period):
     return sorted(edges)
 
 
+def paired_delays(table, name, start, period):
+    """Each rising delay of a channel averaged with the falling one after
+    it, from start on, with the moment of the first of the two."""
+    edges = edge_delays(column(table, "time"), column(table, f"v(mic_{name})"), column(table, f"v(xdut.out{name})"),
+                        column(table, "v(xdut.vcmp)"), start, period)
+    pairs = [(first[0], (first[1] + second[1]) / 2) for first, second in zip(edges, edges[1:]) if first[2] != second[2]]
+    return numpy.array([moment for moment, _ in pairs]), numpy.array([delay for _, delay in pairs])
+
+
 def release_case(released, reference, start, delay_period, band, tolerance):
-    """Recovery of both channels from a release at start, against a run held
-    out of reset whose tones start with its record. Each channel settles
+    """Recovery of both channels from a release at start, against a
+    reference run whose tones start with its record. Each channel settles
     when the mean of its output against VCMP over every whole tone period
     stays within band of the reference's mean over the period that starts
     as long after its tones. A loud tone makes that mean drift for seconds,
     so the reference's last period is no settled level. The channel whose
     tone has delay_period also settles in delay, when the mean of each
-    rising and the next falling delay stays within tolerance of the
-    reference's delay. Returns the settling times, the offsets left at the
-    end, the reference's drift and the name of the delay channel."""
+    rising and the next falling delay stays within tolerance of the same
+    mean in the reference as long after its tones, so that crosstalk from
+    the other channel's tone, alike in both runs, cancels. Returns the
+    settling times, the offsets left at the end, the reference's drift and
+    the name of the delay channel."""
     figures, timed = [], []
     for name in ("a", "b"):
         period = tone_period(column(reference, "time"), column(reference, f"v(mic_{name})"))
@@ -307,11 +318,13 @@ def release_case(released, reference, start, delay_period, band, tolerance):
 
     settled = channel_delay(column(reference, "time"), column(reference, f"v(mic_{name})"), column(reference, f"v(xdut.out{name})"),
                             column(reference, "v(xdut.vcmp)"), period, period)
-    edges = edge_delays(column(released, "time"), column(released, f"v(mic_{name})"), column(released, f"v(xdut.out{name})"),
-                        column(released, "v(xdut.vcmp)"), start, period)
-    pairs = [(first[0], (first[1] + second[1]) / 2) for first, second in zip(edges, edges[1:]) if first[2] != second[2]]
-    moments = numpy.array([moment for moment, _ in pairs])
-    errors = numpy.array([delay - settled for _, delay in pairs])
+    moments, delays = paired_delays(released, name, start, period)
+    reference_moments, reference_delays = paired_delays(reference, name, column(reference, "time")[0], period)
+    if len(moments) == 0:
+        raise MeasureError(f"no delay of channel {name} after {start} s")
+    if len(reference_moments) < 2 or moments[-1] - start > reference_moments[-1] + period:
+        raise MeasureError("the reference run is shorter than the release run after its release")
+    errors = delays - numpy.interp(moments - start, reference_moments - column(reference, "time")[0], reference_delays)
     delay = time_within(moments, errors, tolerance, start, f"delay of channel {name}")
     return figures + [(f"delay_{name}_us", settled * 1e6), (f"delay_{name}_ms", delay * 1e3)], name
 

@@ -25,11 +25,11 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 | Pin | Direction | Description |
 |---|---|---|
 | AVDD, AVSS | supply | Analog supply, 1.62 to 1.98 V |
-| DVDD, DVSS | supply | Logic supply, same range as AVDD |
-| MIC_A, MIC_B | analog in | Microphone signals, 5 to 100 mVpp, 60 to 500 Hz, 1 kOhm source |
+| DVDD, DVSS | supply | Logic supply, same range as AVDD. With DVDD 0.36 V under AVDD, AVDD draws about 0.7 uA more at ff and 70 C (6.58 against 5.21 uW in the crossed-corner run) |
+| MIC_A, MIC_B | analog in | Microphone signals, 5 to 100 mVpp, 60 to 500 Hz, 1 kOhm source, no DC against AVSS |
 | IREF | analog | 100 nA drawn out of the pin by the host's reference |
 | CLK | in | 50 kHz. Comparators decide on the rising edge, the logic samples on the falling edge |
-| RST_N | in | Active low. Clears the loop (code preloaded to 0) and closes each preamp's fast-start switch. Release it with the inputs quiet |
+| RST_N | in | Active low. Clears the loop (code preloaded to 0), closes each preamp's fast-start switch, and cuts each preamp input from its pin and holds it at AVSS. Sound on the pins during reset is therefore not stored |
 | TEST | in | Test mode. Channel B takes MIC_A, and PDEL is added to channel B's chain |
 | PDEL[4:0] | in | Programmed delay, two's complement, -16 to +15 codes |
 | GSEL[1:0] | in | Loop attenuation G. 00 gives 1, 01 gives 2, 10 and 11 give 4 |
@@ -73,23 +73,36 @@ The curves below were drawn by `make plots` (`tools/plots.py` on the tables of `
 
 ## 4 Design
 
-The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, on the PDK's pfet_01v8, nfet_01v8 and cap_mim_m3_1. Each device carries its junction areas and perimeters, and each net an estimated wire load, until the block is drawn.
+The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, on the PDK's pfet_01v8, nfet_01v8 and cap_mim_m3_1. Each device carries its junction areas and perimeters. The preamp pair is drawn, and every row simulates its extracted netlist (capacitance only). The blocks that are not drawn yet carry estimated wire loads.
 
 | Block | File | Description |
 |---|---|---|
 | bias | `spice/bias.spice` | Cascoded PMOS mirror from IREF, VREF from a replica referred to AVSS, VCMP from VREF through a replica of the preamp's follower |
 | ota | `spice/ota.spice` | Current-mirror OTA, pfet_01v8 input pair, 0.5 uA tail, cascoded output branches |
-| preamp | `spice/preamp.spice` | Capacitive-feedback preamp of 20 dB, DC feedback through an NMOS follower and a symmetric pseudo-resistor, fast-start switch |
-| preamp_pair | `spice/preamp_pair.spice` | Two preamps and their reset driver, the matched pair that is drawn as one layout |
+| preamp | `spice/preamp.spice` | Capacitive-feedback preamp of 20 dB, DC feedback through an NMOS follower fed from OUT and a symmetric pseudo-resistor, fast-start switch |
+| preamp_pair | `spice/preamp_pair.spice` | Two preamps, their reset driver and the input hold that cuts each input from its pin in reset, the matched pair that is drawn as one layout |
+| preamp_wells | `spice/preamp_wells.spice` | Junctions of the pseudo-resistor wells and deep n-wells at their drawn areas, which extraction leaves out |
 | comparator | `spice/comparator.spice` | StrongARM latch with NAND SR latch and output buffer, referred to VCMP |
 | testmux | `spice/testmux.spice` | Transmission gates with break-before-make control, a matching dummy on channel A |
 | powder_lag | `spice/powder_lag.spice` | Top level of the analog front end |
 | pcc_loop | `rtl/pcc_loop.sv` | Polarity-coincidence loop: delay chains, XNOR mixers, accumulator, rounding and saturation |
 | pcc_cosim | `rtl/pcc_cosim.sv` | Wrapper that runs the loop in ngspice through d_cosim and Verilator |
 
+Each pseudo-resistor is a pfet pair in an n-well that follows the higher of its ends and an nfet pair in a p-well that follows the lower, so no junction on the summing node is reverse-biased. The p-wells sit in deep n-wells on VREF. The wells' own junctions to the substrate and to the deep n-well leak at 70 C about as much as the pseudo-resistor carries, so they are simulated in every view through the well ports NWA, PWA, NWB and PWB of the pair, and the nfet pair is wide enough (W/L = 1/4) to hold the output within 2 mV of VCMP at ss_hot.
+
+While RST_N is low each preamp input is cut from its pin by an nfet switch and clamped to AVSS, so the fast-start switch stores the level of a quiet input whatever the pins carry. The inputs reconnect a few nanoseconds after the switches open. A DC level on a pin against AVSS is not removed and is then left to the pseudo-resistor, whose time constant is seconds.
+
+### 4.1 Layout
+
+The preamp pair is drawn by `layout/preamp_pair.tcl`, a Magic script that places the kit's device generators and wires them, and `make` writes `build/gds/preamp_pair.gds` from it. The figure below was drawn by `make layout-png` from that GDS.
+
+![Preamp pair layout](doc/preamp_pair_layout.png)
+
+The 66 capacitor units of both channels form one common-centroid array of 11 by 7 slots in a ring of dummies, and each channel's input and feedback units share the array's centroid. The two OTAs are mirrored about the array's vertical axis, with their input pairs on one line and every matched device interdigitated. The summing nodes run on metal 5 over the top plates, between quiet tracks. AVSS alone taps the substrate. The pair measures 622.8 by 172.3 um (107,000 um2, reported, not bound).
+
 ## 5 Verification
 
-Every row of the specification has a bench in `benches/`, a plain ngspice deck. The sign-off tool runs them at the four corners (tt at 1.80 V and 27 C, ss at 1.62 V and 0 C and 70 C, ff at 1.98 V and 70 C) and with 30 fixed-seed mismatch samples where matching matters. Figures that need more than one ngspice measure are computed by `tools/measure.py` from the tables the decks write, and `tests/test_measure.py` checks every such figure against known answers.
+Every row of the specification has a bench in `benches/`, a plain ngspice deck. Two configurations are signed off: `signoff/powder_lag.toml` (kind models) for the whole front end and `signoff/preamp_pair.toml` (kind analog) for the drawn pair alone, with its DRC, LVS and gain. The sign-off tool runs the benches at the four corners (tt at 1.80 V and 27 C, ss at 1.62 V and 0 C and 70 C, ff at 1.98 V and 70 C) and with 30 fixed-seed mismatch samples where matching matters. Figures that need more than one ngspice measure are computed by `tools/measure.py` from the tables the decks write, and `tests/test_measure.py` checks every such figure against known answers.
 
 | Bench | Rows | Stimulus |
 |---|---|---|
@@ -97,25 +110,29 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `noise.sp` | noise | .noise of out - VCMP, referred to the input, 60 to 500 Hz. Also prints the noise of VREF and VCMP |
 | `loop.sp` | stability | Closed-loop AC response, from which the loop gain is derived |
 | `skew.sp` | skew | 150 Hz, 20 mVpp on both inputs, started at the release of RST_N |
-| `offset.sp` | offset_a, offset_b | Slow ramp of both inputs through zero and back, comparators clocked |
-| `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 30 ms in all, clock running |
+| `offset.sp` | offset_a, offset_b | From the released operating point, a ramp of both inputs from -3.6 to +3.6 mV and back at 0.47 mV a clock period, comparators clocked. Also prints the trip difference of the two channels |
+| `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 12 ms in all, clock running |
 | `power.sp` | power | Whole front end, clock and tone running, 2 ms |
 | `update.sp` | update | Whole circuit with the loop in d_cosim, 5 ms, 400 Hz, MIC_B 400 us late, G = 1 |
 | `lock.sp` | lock | Whole circuit, test mode, 397 Hz, PDEL = +10, G = 1, 15 ms, mean code of the last 5 ms |
 | `supply.sp` | supply_step, supply_ripple | 5 mVpp of 100 Hz on AVDD, then a 50 mV drop in 10 us |
 | `burst.sp` | burst | Three periods of 100 mVpp at 60 Hz, then 5 mVpp |
+| `release.sp` | release_settle, release_delay | RST_N released at the common peak of tones already running (60 Hz at 100 mVpp with 150 Hz at 20 mVpp, and the reverse), against a run released with quiet inputs |
+| `pair.sp` | pair_gain | The drawn pair alone at 150 Hz, 1 kOhm sources, biased by the bias block and loaded by the comparators |
 
-The benches feed signals and clocks through 1 kOhm with real edges, load each block with its next stage, and start tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static.
+The benches feed signals and clocks through 1 kOhm with real edges and load each block with its next stage. The whole-circuit benches start their tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static. Every deck prints its own CPU time, and `make test` prints a table of them after the sign-off runs.
+
+The crossed corners that the specification's ranges allow (ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, sf and fs at 1.62 V and both temperatures, tt with res and cap high and low, and AVDD and DVDD apart) are run outside CI by `make crossed`, and their figures are in `doc/crossed_corners.rst`.
 
 ## 6 Set-up
 
-The project needs the `signoff` command, the sign-off tool of this workplace, together with ngspice 45, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, the sign-off tool of this workplace, together with ngspice 45, Verilator, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make demo    # whole circuit in test mode at tt, PDEL = +10, printing the code as it settles
-make test    # builds the loop library, runs the measurement tests and signoff run, prints signoff/pending
+make test    # builds the loop library and the pair's GDS, runs the measurement tests and signoff run on both configurations, prints signoff/pending
 ```
 
-`make plots` redraws the curves in `doc/` and needs matplotlib, which CI does not install.
+`make plots` redraws the curves in `doc/` and needs matplotlib, which CI does not install. `make layout-png` redraws the layout picture, and `make crossed` runs the crossed corners.
 
 `.ci/run` installs the Python packages it needs and calls `make test`. The design review and its coverage are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
