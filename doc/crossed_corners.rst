@@ -320,3 +320,16 @@ Power rose to 10.17 uW with AVDD at 1.98 V and DVDD at 1.62 V at ff and
 70 C, against 5.21 uW with the supplies the other way round. CLK, RST_N and
 TEST then drive gates in the AVDD domain from 0.36 V below AVDD. The share
 of each input was not simulated.
+
+4 After the supply mend
+=======================
+
+The pfets that CLK, RST_N and TEST drive in the AVDD domain were then made
+long (the reset driver from 0.84/0.15 to 0.42/2, the first clock buffer
+from 0.42/1 to 0.42/2, the test enable from 1/0.15 to 0.42/1). The power
+bench was run again at the two supply orders at ff and 70 C
+(`signoff sim benches/crossed_corners.toml power --corner
+ff_avdd_high,ff_avdd_low --samples 0`, schematic, working tree of commit
+6304f61 with those changes) and read 6.58 uW with AVDD at 1.98 V and DVDD
+at 1.62 V, against 5.21 uW the other way round. The other benches were not
+run again after this change, nor on the extracted pair.

@@ -9,11 +9,14 @@ The plan of powder-lag was reviewed twice before and during the first
 transistor design. The first review found nine faults, each with a failing
 case worked through the plan, and the plan was fixed before design began.
 The second review added five cases from a reading of the plan and the
-specification. This table keeps, for each, the failing case, its severity,
+specification. A third review read and simulated the first whole circuit,
+and Section 4 keeps its cases. This table keeps, for each, the failing case, its severity,
 the fix or the reason for none, and the run of this project that covers it
-with its result. Every result quoted comes from the whole sign-off run of
-`signoff/powder_lag.toml` on a clean clone on 2026-12-20, on the schematics
-at the four corners, the run that Section 3 of the README reports.
+with its result. The results of Sections 2 and 3 come from the whole
+sign-off run of `signoff/powder_lag.toml` on a clean clone of commit
+fa2329d on 2026-12-20, on the schematics at the four corners. Those of
+Section 4 come from the run that Section 3 of the README reports, with the
+preamp pair extracted from its layout, unless a row names another run.
 
 2 First review
 ==============
