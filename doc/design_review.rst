@@ -72,8 +72,8 @@ The following table lists the nine faults of the first review.
        tones at the release.
      - update.sp and lock.sp start their tones at the release. Both were met at
        every corner they run at (update +12 quarter codes, lock 0.016 code).
-       The run with the tone through the release is not built yet and stands in
-       the open items as release_with_sound.
+       The release with a tone running is mended by the input hold and
+       covered by release.sp (Section 4, case 10).
    * - 5
      - An offset difference between the channels gives a dead band of
        +-dVos / (2 pi f A) around the true delay, so a one-sided test-mode
@@ -158,9 +158,10 @@ found when each was simulated or built.
      - RST_N released at a tone's peak leaves a channel dead for the
        high-pass time constant, which is unbounded from above at 0 C.
      - medium
-     - None yet. A temporary high-pass corner after release is the likely
-       fix.
-     - Still open, listed as release_with_sound.
+     - Input hold in reset (Section 4, case 10). A temporary high-pass
+       corner was built first and rectified loud tones.
+     - release.sp at every corner, rows release_settle and release_delay
+       (Section 4, case 10).
    * - 5
      - The two-sided read reports zero skew when the dead band covers the
        starting code.
@@ -168,3 +169,129 @@ found when each was simulated or built.
      - To be built into the tester procedure: 100 mVpp tone, PDEL of +15
        and -15, and a validity check on the two codes.
      - Not built yet, listed as tester_procedure.
+
+4 Review of the first whole circuit
+===================================
+
+The first whole circuit was read and simulated outside CI at tt, ss_cold,
+ff_hot and four crossed corners. The following table lists its cases with
+the mend made for each and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 10
+     - RST_N released at the positive peak of a 150 Hz, 20 mVpp tone. Each
+       output keeps the tone's peak as its zero and stops crossing VCMP for
+       the high-pass time constant, 15 s at tt and about 230 s at ss_cold.
+     - high
+     - Input hold. While RST_N is low each preamp input is cut from its pin
+       and clamped to AVSS, so the fast-start switch stores the level of a
+       quiet input. The inputs reconnect a few nanoseconds after the switch
+       opens. A swept fast-start switch was built first and failed (see the
+       design failure notes): a subthreshold switch carries the whole output
+       swing and rectifies a loud tone.
+     - release.sp at every corner, rows release_settle and release_delay
+       (limit 100 ms): 0 ms and 1.62 to 1.66 ms at every corner, against a
+       run released with quiet inputs. Before the mend the same bench read
+       the channel still 0.451 V off at the end of its record.
+   * - 11
+     - The pseudo-resistor's n-well (MID) and the nfet pair's p-well (MIDN,
+       in a deep n-well on FOL) float, and none of their junctions was
+       simulated. With an estimated n-well junction OUT - VCMP moved to
+       +2.9 mV at ff_hot.
+     - high
+     - Every well junction is simulated at its drawn area through well ports
+       of the pair (extraction leaves them out). On FOL, the p-well to deep
+       n-well junction was a negative conductance that outgrew the
+       pseudo-resistor at 70 C and put the outputs at a rail, so the deep
+       n-wells moved to VREF. The nfet pair went to W/L = 1/4 to carry the
+       n-well's leakage. gmin went to 1e-18, because 1e-15 across the well
+       junctions alone leaked 0.4 fA at ss_cold.
+     - gain.sp at every corner on the extracted pair with the junctions in,
+       row output_dc (limit 2 mV): -0.17 to +0.86 mV, worst at ss_hot.
+       The high-pass corner was 0.07 Hz at tt and 0.72 Hz at ss_hot on the
+       extracted pair (`signoff sim` of gain.sp) and 1.55 Hz at ff_hot on
+       the schematic, above the plan's target of 0.5 Hz. The design
+       failure note on well junctions gives the runs that found the
+       faults.
+   * - 12
+     - The follower's drain is level-shifted from AVDD while the replica's
+       is VCMP, so OUT - VCMP follows the supply (1.48 mV at ss and 1.62 V).
+     - medium
+     - The follower's drain is on OUT, fed by a cascoded bias unit, as the
+       replica's drain is on VCMP, so both see the same Vds at every supply.
+       The OTA takes up only the mismatch of feed and sink.
+     - output_dc at every corner (above), and at the crossed corners
+       (`make crossed`, schematic): at most 1.63 mV, at fs, 1.62 V, 70 C.
+   * - 13
+     - The offset reading took a flip on the first descent after the release
+       as the falling trip point when the trip lay below about -1.2 mV.
+     - medium
+     - Rising trips are read on the rising ramp only and falling trips on
+       the falling ramp only, and the ramp starts after the release of
+       RST_N with the clock stopped until then.
+     - Known-answer test with trips of -2.0 and -2.4 mV, which the old
+       reading read as -1.9 mV (tests/test_measure.py). Rows offset_a and
+       offset_b: see Section 3 of the README.
+   * - 14
+     - The channels' trip points differ, so each sign edge of a tone is
+       delayed by a dead band that the skew and offset rows average away.
+     - medium
+     - The offset bench prints offset_difference_mv, the trip of channel A
+       minus that of channel B, for every sample. The model and the tester
+       procedure use it.
+     - Printed by every offset run. The sign-off run keeps them in its run
+       folders, and no row or document reads them yet.
+   * - 15
+     - Each comparator trips about 10.7 mV off at its own inputs, because
+       its decision kicks the preamp output far more than VCMP. That is
+       -0.70 mV input-referred, alike in both channels.
+     - medium
+     - Kept. The shift is common to both channels, so it cancels in the loop
+       and in the skew. Balancing it would give VCMP, which both channels
+       share, the preamp output's impedance, so each channel's kick would
+       move the other's reference. The reason stands in the comparator's
+       netlist.
+     - Offset bench, nominal sample: -0.18 mV in each channel at tt on the
+       extracted pair (`signoff sim` of offset.sp, no mismatch, started
+       from the released operating point, before the reset hold was put
+       back).
+   * - 16
+     - With AVDD at 1.98 V and DVDD at 1.62 V, AVDD drew 1.8 uA more at
+       ff_hot, because gates on AVDD are driven from DVDD levels.
+     - medium
+     - The pfets driven from DVDD levels were made long (reset driver
+       0.42/2, clock buffer 0.42/2, test enable 0.42/1), and the pin table
+       states what is left.
+     - Power bench at ff, 70 C, `make crossed`: 6.58 uW with AVDD high and
+       DVDD low against 5.21 uW the other way, where the first circuit drew
+       10.17 uW.
+   * - 17
+     - Comments disagreed with the operating point: the start-up copy, the
+       OTA tail ratio, the cascode level, the test multiplexer's pfets and
+       the comparator's precharge length.
+     - low
+     - Each comment now states the operating point (XMSP 10 to 20 nA, XMT
+       4.4 to 4.7 times the master, mirror drains 0.11 to 0.16 V).
+     - Operating points at tt and ff_hot of the schematic, read once.
+   * - 18
+     - CI took 34 to 40 minutes on 8 cores.
+     - high
+     - The offset bench runs no clock before its ramp, which spans
+       +-3.6 mV (1080 us in all, was 1670 us). Start-up runs 12 ms (was
+       30) and skew 7.6 ms (was 10.8). Every deck prints its CPU time and
+       `make test` prints the table.
+     - The clean-clone run that Section 3 of the README reports took
+       @WALL@ s on 8 cores, over the 20-minute budget. In the first run on
+       the extracted pair the 120 offset runs took 8,282 CPU seconds and
+       the one lock run 1,167 s, and the sign-off tool starts the lock run
+       after the sample runs. The extracted pair holds 114 transistors
+       (fingers) where its schematic has 50, and every run took about
+       twice as long.
