@@ -289,9 +289,53 @@ the mend made for each and the run that shows it.
        30) and skew 7.6 ms (was 10.8). Every deck prints its CPU time and
        `make test` prints the table.
      - The clean-clone run that Section 3 of the README reports took
-       @WALL@ s on 8 cores, over the 20-minute budget. In the first run on
-       the extracted pair the 120 offset runs took 8,282 CPU seconds and
-       the one lock run 1,167 s, and the sign-off tool starts the lock run
-       after the sample runs. The extracted pair holds 114 transistors
-       (fingers) where its schematic has 50, and every run took about
-       twice as long.
+       1789 s on 8 cores, over the 20-minute budget. Its 120 offset runs
+       took 5,512 CPU seconds, and the sign-off tool starts the lock run
+       (659 s) only after the sample runs. The extracted pair holds 114
+       transistors (fingers) where its schematic has 50, and every run
+       took about twice as long as on the schematic. Still open.
+
+The sign-off run of Section 3 of the README (commit d2da305) printed the
+following CPU time per bench, summed over its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 14 14
+
+   * - Bench
+     - Runs
+     - CPU (s)
+     - Longest run (s)
+   * - offset
+     - 120
+     - 5512
+     - 75.7
+   * - startup
+     - 4
+     - 1135
+     - 411
+   * - update
+     - 4
+     - 939
+     - 265
+   * - skew
+     - 120
+     - 726
+     - 9.2
+   * - lock
+     - 1
+     - 659
+     - 659
+   * - release
+     - 4
+     - 345
+     - 90.8
+   * - burst
+     - 4
+     - 231
+     - 60.6
+   * - every other bench, both configurations
+     - 24
+     - 230
+     - 34.7
+

@@ -86,8 +86,8 @@ XMR2   MID  MID  FOL  MID   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0
 * either. The p-well's deep n-well sits on VREF. On FOL, that junction was
 * reverse-biased whenever FOL rose above SUM, and its current reached SUM
 * through the p-well, a negative conductance that outgrew the pair's at
-* 70 C. W/L of 1/4 carries the n-well's leakage at ss_hot with 1.6 mV at
-* the output.
+* 70 C. W/L of 1/4 carries the n-well's leakage at ss_hot with 0.9 mV at
+* the output of the extracted pair.
 XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.145  ad=0.29   ps=1.29   pd=2.58
 XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.29   ad=0.29   ps=2.58   pd=2.58
 
