@@ -99,21 +99,11 @@ def channel_delay(time, source, output, reference, start, period):
     fall, which an offset may place after it. Edges with no partner within a
     quarter of the tone's period, such as glitches at the release of reset,
     are left out."""
-    delays = []
-    for out_edge, in_edge in (("rise", "fall"), ("fall", "rise")):
-        inputs = crossings(time, source, 0.0, in_edge)
-        outputs = crossings(time, output - reference, 0.0, out_edge)
-        outputs = outputs[outputs >= start]
-        if len(inputs) == 0 or len(outputs) == 0:
-            raise MeasureError(f"no {in_edge} of the input or {out_edge} of the output after {start} s")
-        for moment in outputs:
-            delay = moment - inputs[numpy.argmin(numpy.abs(inputs - moment))]
-            if abs(delay) < period / 4:
-                delays.append((delay, out_edge))
-    rises = [delay for delay, edge in delays if edge == "rise"]
-    falls = [delay for delay, edge in delays if edge == "fall"]
+    edges = edge_delays(time, source, output, reference, start, period)
+    rises = [delay for _, delay, edge in edges if edge == "rise"]
+    falls = [delay for _, delay, edge in edges if edge == "fall"]
     if not rises or not falls:
-        raise MeasureError("no output edge lies within a quarter period of an input edge")
+        raise MeasureError(f"after {start} s no output edge of each sense lies within a quarter period of an input edge")
     return (numpy.mean(rises) + numpy.mean(falls)) / 2
 
 
@@ -261,8 +251,8 @@ def time_within(moments, errors, tolerance, start, what):
 
 def edge_delays(time, source, output, reference, start, period):
     """Delay of every output crossing after start from the nearest input
-    crossing of the opposite sense, as in channel_delay, with its time and
-    sense, in time order."""
+    crossing of the opposite sense, with its time and sense, in time order.
+    Crossings with no partner within a quarter period are left out."""
     edges = []
     for out_edge, in_edge in (("rise", "fall"), ("fall", "rise")):
         inputs = crossings(time, source, 0.0, in_edge)

@@ -118,7 +118,7 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `noise.sp` | noise | .noise of out - VCMP, referred to the input, 60 to 500 Hz. Also prints the noise of VREF and VCMP |
 | `loop.sp` | stability | Closed-loop AC response, from which the loop gain is derived |
 | `skew.sp` | skew | 150 Hz, 20 mVpp on both inputs, started at the release of RST_N |
-| `offset.sp` | offset_a, offset_b | From the released operating point, a ramp of both inputs from -3.6 to +3.6 mV and back at 0.47 mV a clock period, comparators clocked. Also prints the trip difference of the two channels |
+| `offset.sp` | offset_a, offset_b | RST_N released after 400 us, then a ramp of both inputs from -3.6 to +3.6 mV and back at 0.47 mV a clock period, comparators clocked. Also prints the trip difference of the two channels |
 | `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 12 ms in all, clock running |
 | `power.sp` | power | Whole front end, clock and tone running, 2 ms |
 | `update.sp` | update | Whole circuit with the loop in d_cosim, 5 ms, 400 Hz, MIC_B 400 us late, G = 1 |
