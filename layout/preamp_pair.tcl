@@ -453,6 +453,19 @@ proc bus_y {net} {
     return [expr {$bus_top - $k * $bus_pitch}]
 }
 
+# one row of devices from cursor outward on side; returns the row's end
+proc device_row {type side s devices edge cursor} {
+    global device_gap
+    foreach {name w l nf nets gate body} $devices {
+        set spread [contact_spread $l]
+        set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
+        set x [expr {$cursor + $s * $gx / 2.0}]
+        mos $type $type ${name}_$side $x $edge $w $l $nf $nets $gate $body $spread
+        set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
+    }
+    return $cursor
+}
+
 proc draw_channel {side} {
     global terminals p_row n_row mid_pair midn_pair sum_switches input_row shared_p shared_n
     global device_gap x_in
@@ -472,17 +485,10 @@ proc draw_channel {side} {
     rect nwell {*}$well(nw)
 
     # pfet row
-    set cursor [expr {$start + $s * ($dx1 - $dx0 + 0.36 + 2.0)}]
     set p_list $p_row
     if {$side eq "A"} {lappend p_list {*}$shared_p}
-    foreach {name w l nf nets gate body} $p_list {
-        set spread [contact_spread $l]
-        set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
-        set x [expr {$cursor + $s * $gx / 2.0}]
-        mos p p ${name}_$side $x $row_p_edge $w $l $nf $nets $gate $body $spread
-        set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
-    }
-    set p_end $cursor
+    set p_end [device_row p $side $s $p_list $row_p_edge \
+        [expr {$start + $s * ($dx1 - $dx0 + 0.36 + 2.0)}]]
 
     # nfet pseudo-resistor and the switches on SUM in the isolated p-well on
     # MIDN, inside a deep n-well with its n-well ring on VREF
@@ -511,14 +517,7 @@ proc draw_channel {side} {
     set cursor [expr {$cursor + $s * 5.0}]
     set n_list [concat $input_row $n_row]
     if {$side eq "A"} {lappend n_list {*}$shared_n}
-    foreach {name w l nf nets gate body} $n_list {
-        set spread [contact_spread $l]
-        set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
-        set x [expr {$cursor + $s * $gx / 2.0}]
-        mos n n ${name}_$side $x $row_n_edge $w $l $nf $nets $gate $body $spread
-        set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
-    }
-    set n_end $cursor
+    set n_end [device_row n $side $s $n_list $row_n_edge $cursor]
     set outer [expr {$s > 0 ? max($p_end, $n_end) : min($p_end, $n_end)}]
 
     # jumpers between the halves: near the array for the preamp's own nodes,
