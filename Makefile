@@ -54,12 +54,16 @@ crossed:
 measure-tests:
 	python3 -m pytest -q tests
 
-# Every configuration runs whole, even after one has failed.
+# The configurations run side by side and whole, even after one has failed.
+# The drawn pair's DRC, extraction and LVS take one core each while the front
+# end's benches fill the others. Each log is printed when both have ended.
 signoff: build/pcc_cosim.so build/gds/preamp_pair.gds
-	@status=0; \
+	@status=0; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 test:

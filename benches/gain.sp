@@ -27,6 +27,7 @@ Cla     SIGN_A 0       10f
 Clb     SIGN_B 0       10f
 
 .control
+set num_threads=1
 op
 let out_dc_a_mv = 1e3 * (v(xdut.outa) - v(xdut.vcmp))
 let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))

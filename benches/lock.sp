@@ -7,6 +7,7 @@ powder-lag whole circuit in test mode, lock to the programmed delay
 * the crossings from falling at one point between samples, as 400 Hz would.
 
 .include ../spice/powder_lag.spice
+.include clock.spice
 
 .param release = 100u
 .param tone    = 397
@@ -21,8 +22,7 @@ Vrst    RST_S  0       PULSE(0 {dvdd} {release} 100n 100n 1 2)
 Rrst    RST_S  RST_N   1k
 Vtest   TEST_S 0       {dvdd}
 Rtest   TEST_S TEST    1k
-Vclk    CLK_S  0       PULSE(0 {dvdd} 10u 100n 100n 9.9u 20u)
-Rclk    CLK_S  CLK     1k
+Xclk    CLK            clock_source delay=10u
 Va      SRC_A  0       SIN(0 10m {tone} {release})
 Ra      SRC_A  MIC_A   1k
 Vb      SRC_B  0       0
@@ -56,6 +56,7 @@ Aout    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 .model logic_out dac_bridge(out_low=0 out_high={dvdd})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -5,6 +5,9 @@ powder-lag preamp input-referred noise, 60 to 500 Hz
 * ngspice has no periodic noise analysis, so this is the .noise estimate of
 * the front end held static, comparators idle with the clock low.
 
+* ngspice's .noise does not run under KLU, which the other benches use.
+.option sparse
+
 .include ../spice/powder_lag.spice
 
 * ----------------------------------------------------------------------------
@@ -29,6 +32,7 @@ Cla     SIGN_A 0       10f
 Clb     SIGN_B 0       10f
 
 .control
+set num_threads=1
 op
 let out_dc_a_mv = 1e3 * (v(xdut.outa) - v(xdut.vcmp))
 let out_dc_b_mv = 1e3 * (v(xdut.outb) - v(xdut.vcmp))

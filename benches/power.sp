@@ -5,6 +5,7 @@ powder-lag analog supply power
 * The reference current drawn at IREF comes from AVDD, so it is counted.
 
 .include ../spice/powder_lag.spice
+.include clock.spice
 
 .param release = 100u
 
@@ -18,8 +19,7 @@ Vrst    RST_S  0       PULSE(0 {dvdd} {release} 100n 100n 1 2)
 Rrst    RST_S  RST_N   1k
 Vtest   TEST_S 0       0
 Rtest   TEST_S TEST    1k
-Vclk    CLK_S  0       PULSE(0 {dvdd} 10u 100n 100n 9.9u 20u)
-Rclk    CLK_S  CLK     1k
+Xclk    CLK            clock_source delay=10u
 Va      SRC_A  0       SIN(0 10m 150 {release})
 Ra      SRC_A  MIC_A   1k
 Vb      SRC_B  0       SIN(0 10m 150 {release})
@@ -30,6 +30,7 @@ Cla     SIGN_A 0       10f
 Clb     SIGN_B 0       10f
 
 .control
+set num_threads=1
 save v(avdd) i(vavdd)
 tran 1u 2m 0 2u
 let supply_power = -v(avdd) * i(vavdd)

@@ -38,10 +38,11 @@ Cla     SIGN_A 0       10f
 Clb     SIGN_B 0       10f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(mic_a) v(mic_b) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
-tran 1u 7.6m 0 5u
+tran 1u 7.6m 0 10u
 wrdata skew.txt v(mic_a) v(mic_b) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc

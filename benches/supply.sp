@@ -35,6 +35,7 @@ Cla     SIGN_A 0       10f
 Clb     SIGN_B 0       10f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.outa) v(xdut.outb) v(xdut.vcmp)

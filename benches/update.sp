@@ -6,6 +6,7 @@ powder-lag whole circuit, net update toward the delay
 * tones start at the release, MIC_B's 400 us later as a delayed copy.
 
 .include ../spice/powder_lag.spice
+.include clock.spice
 
 .param release = 100u
 .param tone    = 400
@@ -21,8 +22,7 @@ Vrst    RST_S  0       PULSE(0 {dvdd} {release} 100n 100n 1 2)
 Rrst    RST_S  RST_N   1k
 Vtest   TEST_S 0       0
 Rtest   TEST_S TEST    1k
-Vclk    CLK_S  0       PULSE(0 {dvdd} 10u 100n 100n 9.9u 20u)
-Rclk    CLK_S  CLK     1k
+Xclk    CLK            clock_source delay=10u
 Va      SRC_A  0       SIN(0 10m {tone} {release})
 Ra      SRC_A  MIC_A   1k
 Vb      SRC_B  0       SIN(0 10m {tone} {release + lag})
@@ -55,6 +55,7 @@ Aout    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 .model logic_out dac_bridge(out_low=0 out_high={dvdd})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(acc9) v(acc8) v(acc7) v(acc6) v(acc5) v(acc4) v(acc3) v(acc2) v(acc1) v(acc0)

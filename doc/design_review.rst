@@ -238,8 +238,13 @@ the mend made for each and the run that shows it.
        the falling ramp only, and the ramp starts after the release of
        RST_N with the clock stopped until then.
      - Known-answer test with trips of -2.0 and -2.4 mV, which the old
-       reading read as -1.9 mV (tests/test_measure.py). Rows offset_a and
-       offset_b: see Section 3 of the README.
+       reading read as -1.9 mV. The ramp was later replaced by a
+       successive-approximation search (row 18), which has no first
+       descent, and its known-answer tests (trips of +1.3 and -2.1 mV in
+       both channel orders, a trip outside the search's range, a search
+       that moves against its decisions, a short record) replaced the
+       ramp's in tests/test_measure.py. Rows offset_a and offset_b: see
+       Section 3 of the README.
    * - 14
      - The channels' trip points differ, so each sign edge of a tone is
        delayed by a dead band that the skew and offset rows average away.
@@ -294,6 +299,23 @@ the mend made for each and the run that shows it.
        (659 s) only after the sample runs. The extracted pair holds 114
        transistors (fingers) where its schematic has 50, and every run
        took about twice as long as on the schematic. Still open.
+   * - 19
+     - The update row read -20 quarter codes at ss_cold and +4 at ff_hot on
+       the extracted pair. About 30 ns into a 100 ns clock edge ngspice
+       retried a rejected step from a solution with both latches of a
+       comparator flipped, and kept it, because those nodes hold less
+       charge than chgtol. The loop registered the flipped signs as CLK
+       fell.
+     - high
+     - The clocked benches draw each 100 ns edge as ten straight pieces,
+       so the simulator places a point every 10 ns along it. The update
+       and lock benches, which have no mismatch, use 10 ns edges, which
+       give the same figures at half the CPU time. The design failure note
+       on latch flips gives the settings tried.
+     - update.sp, `signoff sim` at every corner on the extracted pair: +12
+       quarter codes at tt, ss_cold, ss_hot and ff_hot with either clock.
+       Offset samples 1 to 6 at tt read as with plain edges to within
+       0.01 mV.
 
 The sign-off run of Section 3 of the README (commit d2da305) printed the
 following CPU time per bench, summed over its runs.

@@ -106,63 +106,63 @@ def test_offset_does_not_move_the_mean_delay(tmp_path):
 # Offset
 # ----------------------------------------------------------------------------
 
-def offset_table(path, trips_a, trips_b, unsettled=0.0):
-    """Both inputs move down to -8 mV, ramp up to +8 mV and down to -4 mV at
-    0.16 mV a clock period. Each channel inverts and trips at the first of
-    its pair of levels on rising input and at the second on falling input.
-    Until the rising ramp begins, a channel still settling from its release
-    trips unsettled volts higher."""
-    time = numpy.arange(0, 5e-3, 0.5e-6)
-    ramp = numpy.interp(time, [0, 0.5e-3, 1.5e-3, 3.5e-3, 5e-3], [0, 0, -8e-3, 8e-3, -4e-3])
-    edges = numpy.arange(0, 5e-3, 20e-6)
-    held = numpy.interp(edges, time, ramp)
-    columns = [time, clock(time), ramp, ramp]
-    for rising, falling in (trips_a, trips_b):
-        high, levels = True, []
-        for moment, value in zip(edges, held):
-            shift = unsettled if moment < 1.5e-3 else 0.0
-            high = value < (rising if high else falling) + shift
-            levels.append(1.8 if high else 0.0)
-        columns.append(numpy.array(levels)[numpy.minimum((time // 20e-6).astype(int), len(edges) - 1)])
+def offset_table(path, trip_a, trip_b, count=8, steering=1.0):
+    """Both inputs rest at 0 V until the clock starts at 0.5 ms, and each
+    is then searched as the bench does: after each rising edge it moves by
+    2 mV halved every edge, up if the inverting channel's decision is high
+    (input below its trip). steering -1 moves it the wrong way."""
+    time = numpy.arange(0, 0.5e-3 + 20e-6 * (count + 1), 0.1e-6)
+    edges = 0.5e-3 + 20e-6 * numpy.arange(count + 1)
+    phase = time - 0.5e-3
+    columns = [time, numpy.where(phase >= 0, clock(numpy.maximum(phase, 0)), 0.0)]
+    searched = []
+    for trip in (trip_a, trip_b):
+        level, inputs, signs = 0.0, numpy.zeros_like(time), numpy.full_like(time, 1.8)
+        for number, edge in enumerate(edges[:count]):
+            high = level < trip
+            after = time >= edge + 1e-9
+            signs[after] = 1.8 if high else 0.0
+            inputs[time >= edge + 2.5e-6] = level + steering * (2e-3 / 2 ** number) * (1 if high else -1)
+            level += steering * (2e-3 / 2 ** number) * (1 if high else -1)
+        searched.append((inputs, signs))
+    columns += [searched[0][0], searched[1][0], searched[0][1], searched[1][1]]
     return write_table(path, ["time", "v(clk)", "v(mic_a)", "v(mic_b)", "v(sign_a)", "v(sign_b)"], columns)
 
 
 def test_offset_known_trip_points_both_signs(tmp_path):
-    table = measure.read_table(offset_table(tmp_path / "a.txt", (1.5e-3, 1.1e-3), (-1.9e-3, -2.3e-3)))
-    found = figures(measure.offsets_mv(table, 0.9, 0.6e-3))
-    assert found["offset_a_mv"] == pytest.approx(1.3, abs=0.1)
-    assert found["offset_b_mv"] == pytest.approx(-2.1, abs=0.1)
-    assert found["offset_difference_mv"] == pytest.approx(3.4, abs=0.1)
-    table = measure.read_table(offset_table(tmp_path / "b.txt", (-1.9e-3, -2.3e-3), (1.5e-3, 1.1e-3)))
-    found = figures(measure.offsets_mv(table, 0.9, 0.6e-3))
-    assert found["offset_a_mv"] == pytest.approx(-2.1, abs=0.1)
-    assert found["offset_difference_mv"] == pytest.approx(-3.4, abs=0.1)
+    table = measure.read_table(offset_table(tmp_path / "a.txt", 1.3e-3, -2.1e-3))
+    found = figures(measure.offsets_mv(table, 0.9, 0.45e-3, 8))
+    assert found["offset_a_mv"] == pytest.approx(1.3, abs=0.02)
+    assert found["offset_b_mv"] == pytest.approx(-2.1, abs=0.02)
+    assert found["offset_difference_mv"] == pytest.approx(3.4, abs=0.03)
+    table = measure.read_table(offset_table(tmp_path / "b.txt", -2.1e-3, 1.3e-3))
+    found = figures(measure.offsets_mv(table, 0.9, 0.45e-3, 8))
+    assert found["offset_a_mv"] == pytest.approx(-2.1, abs=0.02)
+    assert found["offset_difference_mv"] == pytest.approx(-3.4, abs=0.03)
 
 
-def test_offset_reads_each_trip_on_its_own_ramp(tmp_path):
-    table = measure.read_table(offset_table(tmp_path / "a.txt", (1.5e-3, 1.1e-3), (0.0, 0.0)))
-    time = measure.column(table, "time")
-    rising, falling = measure.trip_point(time, table["v(mic_a)"], table["v(sign_a)"], table["v(clk)"], 0.9, 0.6e-3)
-    assert rising == pytest.approx(1.5e-3, abs=0.1e-3)
-    assert falling == pytest.approx(1.1e-3, abs=0.1e-3)
-    cut = time < 3.4e-3
+def test_offset_trip_outside_the_search_fails(tmp_path):
+    table = measure.read_table(offset_table(tmp_path / "a.txt", 4.5e-3, 0.0))
+    with pytest.raises(measure.MeasureError, match="outside its range"):
+        measure.offsets_mv(table, 0.9, 0.45e-3, 8)
+
+
+def test_offset_search_against_its_decisions_fails(tmp_path):
+    table = measure.read_table(offset_table(tmp_path / "a.txt", 1.3e-3, 0.5e-3, steering=-1.0))
     with pytest.raises(measure.MeasureError):
-        measure.trip_point(time[cut], table["v(mic_a)"][cut], table["v(sign_a)"][cut], table["v(clk)"][cut], 0.9, 0.6e-3)
+        measure.offsets_mv(table, 0.9, 0.45e-3, 8)
 
 
-def test_offset_skips_the_first_descent(tmp_path):
-    """A trip below the input at the start is crossed while the input first
-    moves down, by a channel that has not settled; only the ramps count."""
-    table = measure.read_table(offset_table(tmp_path / "a.txt", (-2.0e-3, -2.4e-3), (0.4e-3, 0.0), unsettled=0.6e-3))
-    found = figures(measure.offsets_mv(table, 0.9, 0.6e-3))
-    assert found["offset_a_mv"] == pytest.approx(-2.2, abs=0.1)
-    assert found["offset_b_mv"] == pytest.approx(0.2, abs=0.1)
+def test_offset_short_search_fails(tmp_path):
+    table = measure.read_table(offset_table(tmp_path / "a.txt", 1.3e-3, 0.5e-3, count=5))
+    with pytest.raises(measure.MeasureError, match="clock edges"):
+        measure.offsets_mv(table, 0.9, 0.45e-3, 8)
 
 
-def test_offset_without_a_flip_fails(tmp_path):
-    table = measure.read_table(offset_table(tmp_path / "a.txt", (20e-3, 19e-3), (0.0, 0.0)))
-    with pytest.raises(measure.MeasureError):
-        measure.offsets_mv(table, 0.9, 0.6e-3)
+def test_offset_command_needs_its_count(tmp_path):
+    path = offset_table(tmp_path / "a.txt", 1.3e-3, 0.5e-3)
+    assert measure.main(["offset", path, "--supply", "1.8", "--start", "0.45e-3"]) == 1
+    assert measure.main(["offset", path, "--supply", "1.8", "--start", "0.45e-3", "--count", "8"]) == 0
 
 
 # ----------------------------------------------------------------------------

@@ -114,42 +114,37 @@ def skew_us(table, start, period):
     return [("delay_a_us", delay_a * 1e6), ("delay_b_us", delay_b * 1e6), ("skew_us", (delay_a - delay_b) * 1e6)]
 
 
-def trip_point(time, source, decision, clock, threshold, start):
-    """Input levels at which an inverting channel's decision flips on a
-    rising and on a falling ramp. Each flip is placed midway between the
-    input just before the clock edge that made it and just before the edge
-    before, clear of the kickback that follows an edge. The rising trip is
-    read only on the ramp from the lowest input before the highest one up
-    to it, and the falling trip only on the ramp down from the highest input
-    to the lowest after it, so a flip while the input first moves down to
-    the ramp is never taken."""
+def search_trip(time, source, decision, clock, threshold, start, count):
+    """Trip point of an inverting channel from a successive-approximation
+    search. After each of count rising clock edges the bench moves the input
+    up if the decision is high and down if it is low, by a step that halves
+    every edge, and the trip is the input after the last step. A decision is
+    read 0.45 of a clock period after its edge, the input 0.2 us before the
+    next edge and, after the last step, 0.9 of a period after the last edge.
+    A search whose decisions all go one way has left its range, and one
+    whose input moved against a decision is not a search, so both fail."""
     edges = crossings(time, clock, threshold, "rise")
     edges = edges[edges >= start]
-    if len(edges) < 3:
-        raise MeasureError("fewer than three clock edges after the start")
-    level = sample(time, decision, edges + 0.45 * numpy.min(numpy.diff(edges))) > threshold
-    value = sample(time, source, edges - 0.2e-6)
-
-    top = int(numpy.argmax(value))
-    bottom = int(numpy.argmin(value[:top + 1]))
-    end = top + int(numpy.argmin(value[top:]))
-    flips = numpy.nonzero(level[1:] != level[:-1])[0] + 1
-    rising = [(value[i] + value[i - 1]) / 2 for i in flips if bottom < i <= top and not level[i]]
-    falling = [(value[i] + value[i - 1]) / 2 for i in flips if top < i <= end and level[i]]
-    if not rising or not falling:
-        raise MeasureError(f"the decision flipped {len(rising)} times on the rising ramp and {len(falling)} on the falling one")
-    return rising[0], falling[0]
+    if len(edges) < max(count, 2):
+        raise MeasureError(f"{len(edges)} clock edges after the start, where the search takes {count}")
+    edges = edges[:count]
+    period = numpy.min(numpy.diff(edges))
+    level = sample(time, decision, edges + 0.45 * period) > threshold
+    if level.all() or not level.any():
+        raise MeasureError(f"all {count} decisions of the search went {'high' if level.all() else 'low'}, so the trip lies outside its range")
+    held = sample(time, source, numpy.append(edges - 0.2e-6, edges[-1] + 0.9 * period))
+    moves = numpy.diff(held)
+    if numpy.any(numpy.sign(moves) != numpy.where(level, 1.0, -1.0)):
+        raise MeasureError("the input moved against a decision of the search")
+    return held[-1]
 
 
-def offsets_mv(table, threshold, start):
-    """Offset of each channel, the mean of its rising and falling trips, so
-    a lag or hysteresis of the channel cancels, and the offset of channel A
-    less that of channel B."""
+def offsets_mv(table, threshold, start, count):
+    """Offset of each channel, the trip point its search found, and the
+    offset of channel A less that of channel B."""
     time, clock = column(table, "time"), column(table, "v(clk)")
-    trips = {}
-    for name in ("a", "b"):
-        rising, falling = trip_point(time, column(table, f"v(mic_{name})"), column(table, f"v(sign_{name})"), clock, threshold, start)
-        trips[name] = (rising + falling) / 2
+    trips = {name: search_trip(time, column(table, f"v(mic_{name})"), column(table, f"v(sign_{name})"), clock, threshold, start, count)
+             for name in ("a", "b")}
     return [("offset_a_mv", 1e3 * trips["a"]), ("offset_b_mv", 1e3 * trips["b"]),
             ("offset_difference_mv", 1e3 * (trips["a"] - trips["b"]))]
 
@@ -424,6 +419,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=2e-3, help="seconds read after the supply step")
     parser.add_argument("--ripple", type=float, default=0.0, help="start of the supply ripple in seconds")
     parser.add_argument("--tolerance", type=float, default=1e-6, help="delay tolerance in seconds")
+    parser.add_argument("--count", type=int, default=0, help="clock edges of the offset search")
     args = parser.parse_args(argv)
 
     try:
@@ -432,10 +428,12 @@ def main(argv=None):
             raise MeasureError("this figure reads one table")
         if args.figure in ("offset", "lock", "update", "trace", "settle") and not args.supply:
             raise MeasureError("this figure needs --supply")
+        if args.figure == "offset" and args.count < 2:
+            raise MeasureError("the offset figure needs --count of 2 or more")
         threshold = args.supply / 2 if args.supply else None
         figures = {
             "skew": lambda: skew_us(table, args.start, args.period),
-            "offset": lambda: offsets_mv(table, threshold, args.start),
+            "offset": lambda: offsets_mv(table, threshold, args.start, args.count),
             "settle": lambda: settle_ms(table, args.band, threshold),
             "lock": lambda: code_error(table, threshold, args.target, args.window),
             "update": lambda: net_update(table, threshold, args.start),

@@ -118,8 +118,8 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `noise.sp` | noise | .noise of out - VCMP, referred to the input, 60 to 500 Hz. Also prints the noise of VREF and VCMP |
 | `loop.sp` | stability | Closed-loop AC response, from which the loop gain is derived |
 | `skew.sp` | skew | 150 Hz, 20 mVpp on both inputs, started at the release of RST_N |
-| `offset.sp` | offset_a, offset_b | RST_N released after 400 us, then a ramp of both inputs from -3.6 to +3.6 mV and back at 0.47 mV a clock period, comparators clocked. Also prints the trip difference of the two channels |
-| `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 12 ms in all, clock running |
+| `offset.sp` | offset_a, offset_b | RST_N released after 400 us, then a successive-approximation search of each channel's trip point over eight clock edges, steps from 2 mV down to 16 uV, comparators clocked. Also prints the trip difference of the two channels |
+| `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 2.5 ms in all, clock running |
 | `power.sp` | power | Whole front end, clock and tone running, 2 ms |
 | `update.sp` | update | Whole circuit with the loop in d_cosim, 5 ms, 400 Hz, MIC_B 400 us late, G = 1 |
 | `lock.sp` | lock | Whole circuit, test mode, 397 Hz, PDEL = +10, G = 1, 15 ms, mean code of the last 5 ms |
@@ -128,7 +128,7 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `release.sp` | release_settle, release_delay | RST_N released at the common peak of tones already running (60 Hz at 100 mVpp with 150 Hz at 20 mVpp, and the reverse), against a run released with quiet inputs |
 | `pair.sp` | pair_gain | The drawn pair alone at 150 Hz, 1 kOhm sources, biased by the bias block and loaded by the comparators |
 
-The benches feed signals and clocks through 1 kOhm with real edges and load each block with its next stage. The whole-circuit benches start their tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static. Every deck prints its own CPU time, and `make test` prints a table of them after the sign-off runs.
+The benches feed signals and clocks through 1 kOhm with real edges and load each block with its next stage. The clock's 100 ns edges are drawn in 20 ns pieces (`benches/clock.spice`), because across a single straight edge ngspice let the latches flip (design failure note on latch flips). Every transient uses the KLU solver and .noise the sparse one, which alone supports it. The whole-circuit benches start their tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static. Every deck prints its own CPU time, and `make test` prints a table of them after the sign-off runs.
 
 The crossed corners that the specification's ranges allow (ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, sf and fs at 1.62 V and both temperatures, tt with res and cap high and low, and AVDD and DVDD apart) are run outside CI by `make crossed`, and their figures are in `doc/crossed_corners.rst`.
 
