@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 esave none
-tran 1u 15.1m 0 2u
+tran 1u 14.1m 0 2u
 wrdata lock.txt v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc

@@ -11,11 +11,10 @@ The sign-off corners move process, supply and temperature together (ss at
 shortest bench of each block was also run at the crossings that these ranges
 allow. The figures below come from one run of `make crossed`
 (`benches/crossed_corners.toml`, `signoff sim` with `--samples 0`) on
-2026-12-20, on the schematics with estimated wire loads, on the working tree
-of commit 6a70c4b. That tree also held uncommitted changes to
-`spice/preamp_pair.spice` (input hold in reset) and `spice/testmux.spice`.
-No mismatch was drawn, so the offset and skew figures are those of the
-nominal circuit.
+2026-12-20, on commit a81a587. The preamp pair was simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads. No mismatch was drawn, so the offset
+and skew figures are those of the nominal circuit.
 
 The following table lists the corners. DVDD sets the levels of CLK, RST_N
 and TEST. The last two corners run the power bench only, and the two before
@@ -111,12 +110,11 @@ them every other bench.
 ----------
 
 The following table gives the preamp figures of the gain, loop and noise
-benches. Both channels agree to the digits shown except where two values
-are given (A, B).
+benches. Where two values are given they are channels A and B.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 12 10 10 10 10 10 12
+   :widths: 16 14 12 8 8 8 12 12 12
 
    * - Corner
      - Gain (dB)
@@ -128,208 +126,200 @@ are given (A, B).
      - Noise (uVrms)
      - High-pass corner (Hz)
    * - ff_1v62_70c
-     - 19.928
-     - 0.538
+     - 19.902, 19.872
+     - 0.366, 0.367
      - 0.251
      - 0.780
-     - 621
-     - 73.5
-     - 13.03
-     - 1.66
+     - 622
+     - 74.0
+     - 13.41
+     - 1.75
    * - ss_1v98_0c
-     - 19.930
-     - 0.156, 0.138
+     - 19.908, 19.884
+     - -0.033, 0.013
      - 0.387
      - 1.031
-     - 677
-     - 77.0
-     - 13.36
-     - 0.0052
+     - 676
+     - 77.2
+     - 13.66
+     - 0.0050
    * - sf_1v62_0c
-     - 19.923
-     - -0.105, -0.095
+     - 19.898, 19.872
+     - -0.116, -0.122
      - 0.342
      - 0.933
      - 333
-     - 75.9
-     - 13.40
-     - 0.028
+     - 76.2
+     - 13.73
+     - 0.026
    * - sf_1v62_70c
-     - 19.927
-     - 0.366
+     - 19.904, 19.877
+     - 0.243, 0.243
      - 0.238
      - 0.751
      - 580
-     - 74.8
-     - 13.03
-     - 1.89
+     - 75.1
+     - 13.38
+     - 1.95
    * - fs_1v62_0c
-     - 19.926
-     - 0.196, 0.232
+     - 19.902, 19.875
+     - 0.122, 0.037
      - 0.400
      - 1.059
      - 360
-     - 76.1
-     - 13.39
-     - 0.0041
+     - 76.4
+     - 13.71
+     - 0.0039
    * - fs_1v62_70c
-     - 19.937
-     - 1.624, 1.625
+     - 19.913, 19.886
+     - 1.011, 1.011
      - 0.296
      - 0.879
-     - 606
-     - 75.0
-     - 13.03
-     - 0.57
+     - 607
+     - 75.3
+     - 13.38
+     - 0.70
    * - tt_rc_high
-     - 19.932
-     - -0.032, -0.029
+     - 19.910, 19.886
+     - -0.030, -0.024
      - 0.331
      - 0.926
      - 623
-     - 76.6
-     - 13.28
-     - 0.064
+     - 76.8
+     - 13.59
+     - 0.063
    * - tt_rc_low
-     - 19.931
-     - -0.032, -0.029
+     - 19.902, 19.872
+     - -0.030, -0.024
      - 0.331
      - 0.926
      - 623
-     - 74.4
-     - 13.30
-     - 0.083
+     - 74.9
+     - 13.69
+     - 0.080
    * - tt_avdd_high
-     - 19.932
-     - 0.004, -0.016
+     - 19.907, 19.880
+     - -0.001, 0.007
      - 0.331
      - 0.926
      - 802
-     - 75.6
-     - 13.29
-     - 0.073
+     - 75.9
+     - 13.63
+     - 0.071
    * - tt_avdd_low
-     - 19.930
-     - -0.052, -0.045
+     - 19.905, 19.878
+     - -0.047, -0.055
      - 0.331
      - 0.926
      - 444
-     - 75.6
-     - 13.29
-     - 0.073
+     - 76.0
+     - 13.64
+     - 0.071
+
+The phase margin is the lower of the two channels' and the noise the higher.
 
 2.2 Front end
 -------------
 
 The following table gives the start-up, offset, skew and power figures.
-The offset is the nominal trip point of each channel, input-referred, and
-both channels read the same. The skew is the nominal delay difference of
+The offset is the nominal trip point of each channel, input-referred, read
+by the offset bench's search. The skew is the nominal delay difference of
 the two channels at 150 Hz. Power is listed against the corner at which it
 was run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 14 12 18 12
+   :widths: 18 12 16 12 18 12
 
    * - Corner
      - Start-up (ms)
-     - Offset (mV)
+     - Offset A, B (mV)
      - Skew (us)
      - Power corner
      - Power (uW)
    * - ff_1v62_70c
      - 0.120
-     - -0.655
-     - 0.000
+     - -0.015, -0.015
+     - -0.056
      - ff_1v62_70c
-     - 5.23
+     - 5.54
    * - ss_1v98_0c
      - 0.160
-     - -1.130
-     - 0.000
+     - -0.015, -0.015
+     - 0.014
      - ss_1v98_0c
-     - 7.45
+     - 6.62
    * - sf_1v62_0c
      - 0.140
-     - -1.130
-     - 0.000
+     - -0.015, -0.015
+     - 0.015
      - sf_1v62_0c
-     - 4.93
+     - 5.24
    * - sf_1v62_70c
      - 0.120
-     - -0.655
-     - 0.000
+     - -0.015, -0.015
+     - -0.057
      - sf_1v62_70c
-     - 5.19
+     - 5.44
    * - fs_1v62_0c
      - 0.140
-     - -1.130
-     - 0.000
+     - -0.015, -0.046
+     - 0.015
      - fs_1v62_0c
-     - 4.96
+     - 5.33
    * - fs_1v62_70c
-     - 0.120
-     - -0.655
-     - 0.000
+     - 0.140
+     - -0.014, -0.015
+     - -0.016
      - fs_1v62_70c
-     - 5.24
+     - 5.54
    * - tt_rc_high
      - 0.140
-     - -1.130
-     - 0.000
+     - -0.014, -0.014
+     - 0.015
      - tt_rc_high
-     - 5.68
+     - 6.05
    * - tt_rc_low
      - 0.120
-     - -1.130
-     - 0.000
+     - -0.015, -0.015
+     - 0.015
      - tt_rc_low
-     - 5.68
+     - 6.05
    * - tt_avdd_high
      - 0.140
-     - -1.130
-     - 0.000
+     - 0.294, 0.294
+     - 0.014
      - ff_avdd_high
-     - 10.17
+     - 6.99
    * - tt_avdd_low
      - 0.140
-     - -1.130
-     - 0.000
+     - -0.736, -0.736
+     - 0.015
      - ff_avdd_low
-     - 5.21
+     - 5.54
 
-The offset reading moves in steps of about 0.24 mV, half the ramp's step
-of a clock period, so the two values above differ by two steps.
+The search resolves 16 uV, and a nominal trip near zero reads -0.015 mV.
+The trip moves with DVDD against AVDD, because CLK's swing sets the
+charge that the comparators' clock buffers kick onto their inputs.
 
 3 Limits
 ========
 
-No figure missed a row's limit at these corners: gain 19.92 to 19.94 dB
-(19 to 21 dB), output against VCMP within 1.63 mV (2 mV), phase margin
-73.5 deg or more (60 deg), noise 13.40 uVrms or less (20 uVrms), start-up
-0.16 ms or less (10 ms), and power 10.17 uW or less (12 uW, a limit that
+No figure missed a row's limit at these corners: gain 19.87 to 19.91 dB
+(19 to 21 dB), output against VCMP within 1.01 mV (2 mV), phase margin
+74.0 deg or more (60 deg), noise 13.73 uVrms or less (20 uVrms), start-up
+0.16 ms or less (10 ms), and power 6.99 uW or less (12 uW, a limit that
 the specification states at tt, 1.8 V and 27 C only). The offset and skew
 rows judge mismatch statistics, which a nominal run cannot give.
 
 The high-pass corner, which no row judges, rose above its 0.5 Hz target
 (powder-lag design review and its tests, Section 2, fault 2) at 70 C with
-AVDD at 1.62 V: 1.66 Hz at ff, 1.89 Hz at sf and 0.57 Hz at fs. Section 3
-of the README gives 0.48 Hz at the sign-off corner ff_hot (1.98 V).
+AVDD at 1.62 V: 1.75 Hz at ff, 1.95 Hz at sf and 0.70 Hz at fs. The
+well junctions leak most there, and the nfet pair of the pseudo-resistor
+was made strong enough to carry their current. Section 3 of the README
+gives 1.75 Hz at the sign-off corner ff_hot.
 
-Power rose to 10.17 uW with AVDD at 1.98 V and DVDD at 1.62 V at ff and
-70 C, against 5.21 uW with the supplies the other way round. CLK, RST_N and
-TEST then drive gates in the AVDD domain from 0.36 V below AVDD. The share
-of each input was not simulated.
-
-4 After the supply mend
-=======================
-
-The pfets that CLK, RST_N and TEST drive in the AVDD domain were then made
-long (the reset driver from 0.84/0.15 to 0.42/2, the first clock buffer
-from 0.42/1 to 0.42/2, the test enable from 1/0.15 to 0.42/1). The power
-bench was run again at the two supply orders at ff and 70 C
-(`signoff sim benches/crossed_corners.toml power --corner
-ff_avdd_high,ff_avdd_low --samples 0`, schematic, working tree of commit
-6304f61 with those changes) and read 6.58 uW with AVDD at 1.98 V and DVDD
-at 1.62 V, against 5.21 uW the other way round. The other benches were not
-run again after this change, nor on the extracted pair.
+With AVDD at 1.98 V and DVDD at 1.62 V at ff and 70 C the front end drew
+6.99 uW, against 5.54 uW with the supplies the other way round, because
+CLK, RST_N and TEST then drive gates in the AVDD domain from 0.36 V below
+AVDD. The pin table states it.

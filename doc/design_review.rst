@@ -275,9 +275,10 @@ the mend made for each and the run that shows it.
      - The pfets driven from DVDD levels were made long (reset driver
        0.42/2, clock buffer 0.42/2, test enable 0.42/1), and the pin table
        states what is left.
-     - Power bench at ff, 70 C, `make crossed`: 6.58 uW with AVDD high and
-       DVDD low against 5.21 uW the other way, where the first circuit drew
-       10.17 uW.
+     - Power bench at ff, 70 C, `make crossed`, schematic: 6.58 uW with
+       AVDD high and DVDD low against 5.21 uW the other way, where the first
+       circuit drew 10.17 uW. On the extracted pair (commit a81a587) 6.99
+       against 5.54 uW.
    * - 17
      - Comments disagreed with the operating point: the start-up copy, the
        OTA tail ratio, the cascode level, the test multiplexer's pfets and

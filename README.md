@@ -25,7 +25,7 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 | Pin | Direction | Description |
 |---|---|---|
 | AVDD, AVSS | supply | Analog supply, 1.62 to 1.98 V |
-| DVDD, DVSS | supply | Logic supply, same range as AVDD. With DVDD 0.36 V under AVDD, AVDD draws about 0.7 uA more at ff and 70 C (6.58 against 5.21 uW in the crossed-corner run) |
+| DVDD, DVSS | supply | Logic supply, same range as AVDD. With DVDD 0.36 V under AVDD the front end draws more, 6.99 uW at ff and 70 C against 5.54 uW with the supplies the other way round (crossed-corner run, extracted pair) |
 | MIC_A, MIC_B | analog in | Microphone signals, 5 to 100 mVpp, 60 to 500 Hz, 1 kOhm source, no DC against AVSS |
 | IREF | analog | 100 nA drawn out of the pin by the host's reference |
 | CLK | in | 50 kHz. Comparators decide on the rising edge, the logic samples on the falling edge |
@@ -122,7 +122,7 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 2.5 ms in all, clock running |
 | `power.sp` | power | Whole front end, clock and tone running, 2 ms |
 | `update.sp` | update | Whole circuit with the loop in d_cosim, 5 ms, 400 Hz, MIC_B 400 us late, G = 1 |
-| `lock.sp` | lock | Whole circuit, test mode, 397 Hz, PDEL = +10, G = 1, 15 ms, mean code of the last 5 ms |
+| `lock.sp` | lock | Whole circuit, test mode, 397 Hz, PDEL = +10, G = 1, 14 ms, mean code of the last 5 ms |
 | `supply.sp` | supply_step, supply_ripple | 5 mVpp of 100 Hz on AVDD, then a 50 mV drop in 10 us |
 | `burst.sp` | burst | Three periods of 100 mVpp at 60 Hz, then 5 mVpp |
 | `release.sp` | release_settle, release_delay | RST_N released at the common peak of tones already running (60 Hz at 100 mVpp with 150 Hz at 20 mVpp, and the reverse), against a run released with quiet inputs |
