@@ -288,18 +288,25 @@ the mend made for each and the run that shows it.
        4.4 to 4.7 times the master, mirror drains 0.11 to 0.16 V).
      - Operating points at tt and ff_hot of the schematic, read once.
    * - 18
-     - CI took 34 to 40 minutes on 8 cores.
+     - CI took 34 to 40 minutes on 8 cores, and 30 to 34 minutes with the
+       extracted pair.
      - high
-     - The offset bench runs no clock before its ramp, which spans
-       +-3.6 mV (1080 us in all, was 1670 us). Start-up runs 12 ms (was
-       30) and skew 7.6 ms (was 10.8). Every deck prints its CPU time and
-       `make test` prints the table.
-     - The clean-clone run that Section 3 of the README reports took
-       1789 s on 8 cores, over the 20-minute budget. Its 120 offset runs
-       took 5,512 CPU seconds, and the sign-off tool starts the lock run
-       (659 s) only after the sample runs. The extracted pair holds 114
-       transistors (fingers) where its schematic has 50, and every run
-       took about twice as long as on the schematic. Still open.
+     - Every transient uses ngspice's KLU solver (1.6 to 1.8 times faster
+       than the default on the offset and skew decks, same figures). The
+       offset bench searches each trip point by successive approximation
+       over eight clock edges (was a ramp over 31 edges, resolution 0.47 mV,
+       now 16 uV). Start-up runs 2.5 ms (was 12), lock 14.1 ms (was 15.1),
+       skew keeps its 7.6 ms with a 10 us step limit. The two
+       configurations are signed off side by side. Every deck prints its
+       CPU time and `make test` prints the table.
+     - `.ci/run` on a clean clone of commit 216a7ef: 1040 s on 8 cores,
+       5,125 CPU seconds in the benches (11,470 in the run of commit
+       d2da305). The sample runs of skew and offset ended after 385 s, and
+       the lock run, which the sign-off tool starts after them, took 515 s.
+       The extracted pair's 114 fingers against its schematic's 50 devices
+       cost nothing measurable: the tt offset deck of that time (ramp,
+       default solver) took 24.4 s extracted and 25.5 s on the schematic.
+       Every clock edge costs about 150 time steps in the latches.
    * - 19
      - The update row read -20 quarter codes at ss_cold and +4 at ff_hot on
        the extracted pair. About 30 ns into a 100 ns clock edge ngspice
@@ -318,7 +325,7 @@ the mend made for each and the run that shows it.
        Offset samples 1 to 6 at tt read as with plain edges to within
        0.01 mV.
 
-The sign-off run of Section 3 of the README (commit d2da305) printed the
+The sign-off run of Section 3 of the README (commit 216a7ef) printed the
 following CPU time per bench, summed over its runs.
 
 .. list-table::
@@ -331,34 +338,34 @@ following CPU time per bench, summed over its runs.
      - Longest run (s)
    * - offset
      - 120
-     - 5512
-     - 75.7
-   * - startup
-     - 4
-     - 1135
-     - 411
+     - 2089
+     - 29.1
    * - update
      - 4
-     - 939
-     - 265
+     - 873
+     - 249
    * - skew
      - 120
-     - 726
-     - 9.2
+     - 661
+     - 13.9
    * - lock
      - 1
-     - 659
-     - 659
+     - 515
+     - 515
    * - release
      - 4
-     - 345
-     - 90.8
+     - 297
+     - 86.7
+   * - startup
+     - 4
+     - 257
+     - 74.1
    * - burst
      - 4
-     - 231
-     - 60.6
+     - 175
+     - 48.8
    * - every other bench, both configurations
      - 24
-     - 230
-     - 34.7
+     - 257
+     - 56.2
 

@@ -37,7 +37,7 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 ## 3 Results
 
-All figures below come from one run of `make test` (`signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit d2da305 on 2026-12-20. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. The model rows are not built. The verdicts were SIGNOFF PASS for the pair and SIGNOFF OPEN for the whole front end, with every open item listed in `signoff/pending`. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
+All figures below come from one run of `make test` (`signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit 216a7ef on 2026-12-20. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. The model rows are not built. The verdicts were SIGNOFF PASS for the pair and SIGNOFF FAIL for the whole front end, whose one failure beyond the open items listed in `signoff/pending` was the pending row of the update row, left in after the row was met (the row has since been removed). The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
@@ -46,10 +46,10 @@ All figures below come from one run of `make test` (`signoff run` on `signoff/pr
 | stability | Phase margin of each preamp's loop | 60 deg min | 73.9 deg | ff_hot | extracted |
 | skew | Delay mismatch at 150 Hz, 20 mVpp, abs(mean) + 3 sigma | 10 us | 1.46 us | ff_hot | extracted, mismatch |
 | offset_a | Input-referred offset sigma, channel A | 1 mV | 0.43 mV | ss_cold | extracted, mismatch |
-| offset_b | Input-referred offset sigma, channel B | 1 mV | 0.43 mV | tt | extracted, mismatch |
+| offset_b | Input-referred offset sigma, channel B | 1 mV | 0.44 mV | ff_hot | extracted, mismatch |
 | startup | Outputs within 20 mV of VCMP after a 10 us supply ramp | 10 ms | 0.16 ms | ss_cold | extracted |
-| power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.04 uW | tt | extracted |
-| update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | -20 LSB/4, missed (+12 at tt and ss_hot, +4 at ff_hot) | ss_cold | extracted with co-simulated logic |
+| power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.05 uW | tt | extracted |
+| update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | +12 LSB/4 | every corner | extracted with co-simulated logic |
 | lock | Test mode, 397 Hz, PDEL = +10, G = 1, mean code of the last 5 ms | 1 code | 0.016 code (mean 10.016) | tt | extracted with co-simulated logic |
 | testmode, agreement, tracking | Behavioural model rows | | not built | | model |
 | logic_bench, logic_reset, route, slack_slow, slack_fast | Logic bench, reset test and flow | | not built | | |
@@ -71,7 +71,7 @@ The project adds the following rows of its own, for cases that the locked rows c
 | release_settle | Output mean after a release at a tone's peak, against a release with quiet inputs, within 2.5 mV | 100 ms | 0 ms | every corner | extracted |
 | release_delay | Delay of the 150 Hz channel after the same release, within 1 us of the quiet release's | 100 ms | 1.66 ms | ss_cold | extracted |
 
-The benches print more than they are judged on. In the same run the high-pass corner was 0.005 Hz at ss_cold, 0.07 Hz at tt and 1.75 Hz at ff_hot, where the well junctions leak most, and the closed-loop bandwidth was 87 to 119 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. The whole run took 1789 s on 8 cores, over the 20-minute budget, and the table of CPU time per bench that it printed is kept in the design review.
+The benches print more than they are judged on. In the same run the high-pass corner was 0.005 Hz at ss_cold, 0.07 Hz at tt and 1.75 Hz at ff_hot, where the well junctions leak most, and the closed-loop bandwidth was 87 to 119 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. `.ci/run` took 1040 s on 8 cores (`make test` 1032 s), and the table of CPU time per bench that it printed is kept in the design review.
 
 The curves below were drawn by `make plots` from an earlier run on the schematics (`tools/plots.py` on the tables of `signoff sim` for the loop and lock benches at tt, commit 86ecca9). The lock run behind them read a mean code of 10.016 over its last 5 ms, the same mean as the extracted pair gives.
 
