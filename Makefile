@@ -5,7 +5,7 @@
 SIGNOFF_CONFIG  := signoff/powder_lag.toml
 SIGNOFF_CONFIGS := signoff/preamp_pair.toml signoff/powder_lag.toml
 
-.PHONY: all demo plots crossed test measure-tests signoff clean
+.PHONY: all demo plots crossed tester records test measure-tests signoff clean
 
 all: build/pcc_cosim.so build/gds/preamp_pair.gds
 
@@ -24,10 +24,26 @@ demo: build/pcc_cosim.so
 # Datasheet curves, committed in doc/
 # ----------------------------------------------------------------------------
 
+# The skew histogram reads the sample runs of the last `make test`, and the
+# code transfer the table of `make records`.
 plots: build/pcc_cosim.so
-	signoff sim $(SIGNOFF_CONFIG) loop lock --corner tt
-	python3 tools/plots.py build/signoff/powder_lag.sim.loop/spec/loop/tt/loop.txt \
-	    build/signoff/powder_lag.sim.lock/spec/lock/tt/lock.txt --supply 1.8
+	signoff sim $(SIGNOFF_CONFIG) gain lock --corner tt --samples 0
+	python3 tools/plots.py --supply 1.8 \
+	    --gain build/signoff/powder_lag.sim.gain/spec/gain/tt/gain.txt \
+	    --lock build/signoff/powder_lag.sim.lock/spec/lock/tt/lock.txt \
+	    --skew build/signoff/powder_lag/spec/skew \
+	    --transfer build/records/transfer.txt
+
+# ----------------------------------------------------------------------------
+# Tester's skew read on the model, outside CI
+# ----------------------------------------------------------------------------
+
+tester:
+	python3 tools/tester.py build/tester --jobs 2
+
+# Code transfer at every G and tracking against D and level, on the model
+records:
+	python3 tools/records.py build/records --jobs 3
 
 # ----------------------------------------------------------------------------
 # Crossed corners, outside CI

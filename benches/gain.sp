@@ -42,6 +42,9 @@ let out_dc_mv = out_dc_b_mv
 print out_dc_mv
 
 ac dec 20 1e-4 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt v(xdut.outa) v(mic_a) v(xdut.outb) v(mic_b)
 let gain_a = vdb(xdut.outa) - vdb(mic_a)
 let gain_b = vdb(xdut.outb) - vdb(mic_b)
 meas ac gain_a_db find gain_a at=150

@@ -5,6 +5,7 @@ powder-lag whole circuit in test mode, lock to the programmed delay
 * TEST routes MIC_A to both preamps, and the loop logic, run through d_cosim,
 * adds PDEL to chain B. The tone starts at the release of RST_N. 397 Hz keeps
 * the crossings from falling at one point between samples, as 400 Hz would.
+* MIC_A is fed through 10 kOhm, the tester pin's impedance.
 
 .include ../spice/powder_lag.spice
 .include clock.spice
@@ -24,7 +25,7 @@ Vtest   TEST_S 0       {dvdd}
 Rtest   TEST_S TEST    1k
 Xclk    CLK            clock_source delay=10u
 Va      SRC_A  0       SIN(0 10m {tone} {release})
-Ra      SRC_A  MIC_A   1k
+Ra      SRC_A  MIC_A   10k
 Vb      SRC_B  0       0
 Rb      SRC_B  MIC_B   1k
 

@@ -324,6 +324,43 @@ the mend made for each and the run that shows it.
        quarter codes at tt, ss_cold, ss_hot and ff_hot with either clock.
        Offset samples 1 to 6 at tt read as with plain edges to within
        0.01 mV.
+   * - 20
+     - CODE read +1 in reset at G = 1, because (acc >>> 2) + 1 of acc = 0
+       is 1, while the pin table and the update row preload the code to 0.
+     - medium
+     - acc restarts at -2 (ACC_INIT in the loop RTL), where both roundings
+       give 0. The settled codes do not move, because the rounding is
+       unchanged.
+     - Logic bench (tests/logic): CODE 0 and acc -2 in reset at every
+       GSEL, and after RST_N asserted mid-run, 0 failures. Lock bench at tt
+       on the extracted pair (`signoff sim`): the code reaches 10 at
+       8.5 ms, before the 5 ms window that ends at 14.1 ms, and reads
+       0.016 code off 10, as before. Update bench at tt: +16 quarter codes
+       (acc from -2 to +14).
+   * - 21
+     - At G = 1 an odd delay reads half a code high in every mode, because
+       the code toggles between D and D + 1.
+     - medium
+     - Kept in the loop, whose G = 1 rounding holds even delays to 0.02
+       code. The tester reads at G = 4, and the datasheet gives the code's
+       error against the delay at each G.
+     - Logic bench, test mode at every PDEL: at G = 1 even PDEL read
+       PDEL + 0.006 and odd PDEL PDEL + 0.5, at G = 2 and 4 exactly PDEL.
+   * - 22
+     - The test-mode benches fed MIC_A through 1 kOhm, not through the
+       tester pin's 10 kOhm.
+     - low
+     - The lock bench feeds MIC_A through 10 kOhm. The model takes the
+       pin voltage and has no input impedance of its own.
+     - Lock bench at tt, extracted: 0.016 code (above).
+   * - 23
+     - The preamp response plot started at 100 Hz and hid the high-pass
+       corner.
+     - low
+     - The gain bench writes its AC table from 0.1 mHz, and `make plots`
+       draws gain and phase from 1 mHz.
+     - doc/response_tt.png, from the gain bench at tt on the extracted
+       pair.
 
 The sign-off run of Section 3 of the README (commit 216a7ef) printed the
 following CPU time per bench, summed over its runs.

@@ -26,6 +26,7 @@ module pcc_loop (
   localparam logic signed [10:0] ACC_MIN  = -11'sd512;
   localparam logic signed [8:0]  CODE_MAX = 9'sd127;
   localparam logic signed [8:0]  CODE_MIN = -9'sd128;
+  localparam logic signed [9:0]  ACC_INIT = -10'sd2;
 
   // --------------------------------------------------------------------------
   // Reset synchroniser
@@ -113,8 +114,10 @@ module pcc_loop (
   assign acc_next = acc_sum > ACC_MAX ? ACC_MAX[9:0] :
                     acc_sum < ACC_MIN ? ACC_MIN[9:0] : acc_sum[9:0];
 
+  // acc restarts at -2, where both roundings below give a code of 0. From 0
+  // the G = 1 rounding gave +1.
   always_ff @(negedge clk or negedge loop_rst_n) begin
-    if (!loop_rst_n) acc <= '0;
+    if (!loop_rst_n) acc <= ACC_INIT;
     else             acc <= acc_next;
   end
 

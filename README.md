@@ -51,8 +51,8 @@ All figures below come from one run of `make test` (`signoff run` on `signoff/pr
 | power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.05 uW | tt | extracted |
 | update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | +12 LSB/4 | every corner | extracted with co-simulated logic |
 | lock | Test mode, 397 Hz, PDEL = +10, G = 1, mean code of the last 5 ms | 1 code | 0.016 code (mean 10.016) | tt | extracted with co-simulated logic |
-| testmode, agreement, tracking | Behavioural model rows | | not built | | model |
-| logic_bench, logic_reset, route, slack_slow, slack_fast | Logic bench, reset test and flow | | not built | | |
+| testmode, agreement, tracking | Behavioural model rows | | not in this run; the datasheet gives them from `signoff sim` of the model bench | | model |
+| logic_bench, logic_reset, route, slack_slow, slack_fast | Logic bench, reset test and flow | | not in this run; the datasheet gives them from runs of their scripts | | |
 
 The drawn pair has its own row, on the pair alone with 1 kOhm sources and comparator loads, together with DRC (the kit's KLayout deck and Magic's full rules) and LVS, all of which passed.
 
@@ -73,7 +73,7 @@ The project adds the following rows of its own, for cases that the locked rows c
 
 The benches print more than they are judged on. In the same run the high-pass corner was 0.005 Hz at ss_cold, 0.07 Hz at tt and 1.75 Hz at ff_hot, where the well junctions leak most, and the closed-loop bandwidth was 87 to 119 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. `.ci/run` took 1040 s on 8 cores (`make test` 1032 s), and the table of CPU time per bench that it printed is kept in the design review.
 
-The curves below were drawn by `make plots` from an earlier run on the schematics (`tools/plots.py` on the tables of `signoff sim` for the loop and lock benches at tt, commit 86ecca9). The lock run behind them read a mean code of 10.016 over its last 5 ms, the same mean as the extracted pair gives.
+The curves below were drawn by `make plots` (`tools/plots.py`) from `signoff sim` of the gain and lock benches at tt on the extracted pair, on the working tree of 2026-12-20 with the loop's accumulator restarting at -2. The lock run read a mean code of 10.016 over its last 5 ms. The datasheet, `doc/datasheet.rst`, gathers every figure with its run.
 
 ![Preamp closed-loop response at tt](doc/response_tt.png)
 
@@ -95,6 +95,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a fi
 | powder_lag | `spice/powder_lag.spice` | Top level of the analog front end |
 | pcc_loop | `rtl/pcc_loop.sv` | Polarity-coincidence loop: delay chains, XNOR mixers, accumulator, rounding and saturation |
 | pcc_cosim | `rtl/pcc_cosim.sv` | Wrapper that runs the loop in ngspice through d_cosim and Verilator |
+| front_end_model | `model/front_end.sv` | Real-number model of the front end for the loop's own benches, the tester's procedure and the long records |
 
 Each pseudo-resistor is a pfet pair in an n-well that follows the higher of its ends and an nfet pair in a p-well that follows the lower, so no junction on the summing node is reverse-biased. The p-wells sit in deep n-wells on VREF. The wells' own junctions to the substrate and to the deep n-well leak at 70 C about as much as the pseudo-resistor carries, so they are simulated in every view through the well ports NWA, PWA, NWB and PWB of the pair, and the nfet pair is wide enough (W/L = 1/4) to hold the output within 2 mV of VCMP at ss_hot.
 
@@ -122,13 +123,17 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `startup.sp` | startup | 10 us supply ramp, RST_N released 1 ms later, 2.5 ms in all, clock running |
 | `power.sp` | power | Whole front end, clock and tone running, 2 ms |
 | `update.sp` | update | Whole circuit with the loop in d_cosim, 5 ms, 400 Hz, MIC_B 400 us late, G = 1 |
-| `lock.sp` | lock | Whole circuit, test mode, 397 Hz, PDEL = +10, G = 1, 14 ms, mean code of the last 5 ms |
+| `lock.sp` | lock | Whole circuit, test mode, 397 Hz through 10 kOhm, PDEL = +10, G = 1, 14 ms, mean code of the last 5 ms |
 | `supply.sp` | supply_step, supply_ripple | 5 mVpp of 100 Hz on AVDD, then a 50 mV drop in 10 us |
 | `burst.sp` | burst | Three periods of 100 mVpp at 60 Hz, then 5 mVpp |
 | `release.sp` | release_settle, release_delay | RST_N released at the common peak of tones already running (60 Hz at 100 mVpp with 150 Hz at 20 mVpp, and the reverse), against a run released with quiet inputs |
 | `pair.sp` | pair_gain | The drawn pair alone at 150 Hz, 1 kOhm sources, biased by the bias block and loaded by the comparators |
+| `model/model_bench.py` (command) | testmode, agreement, tracking | At each corner, AC and .noise of the front end on transistors give each channel's gain, corners, phase delay and noise. The real-number model (`model/front_end.sv`) with those parameters and the loop RTL then runs in Icarus: test mode at 150 Hz, PDEL = +10, G = 4, offsets apart by one sigma of their difference; its own 150 Hz phase delay against the transistors'; 60 to 200 Hz noise at D = 0 |
+| `tests/logic/run_logic.sh` (command) | logic_bench, logic_reset | Self-checking loop bench around the model in Icarus (every PDEL at every G, normal-mode delays, both ends of the code range, GSEL and RST_N changed mid-run, CODE in reset) and a reset test that counts unknown output bits |
 
 The benches feed signals and clocks through 1 kOhm with real edges and load each block with its next stage. The clock's 100 ns edges are drawn in 20 ns pieces (`benches/clock.spice`), because across a single straight edge ngspice let the latches flip (design failure note on latch flips). Every transient uses the KLU solver and .noise the sparse one, which alone supports it. The whole-circuit benches start their tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static. Every deck prints its own CPU time, and `make test` prints a table of them after the sign-off runs.
+
+Five planted faults, each a patch in `tests/faults/` that the sign-off tool applies to a copy, check that the benches catch a designer's slip: the bias's VCMP replica tied to AVSS (row output_dc), one of channel A's feedback capacitor units drawn as an input unit (row gain, through the rebuilt layout), an input pair's n-well tied to AVDD in the layout and a pseudo-resistor's well tied to AVDD in the schematic (both LVS, in the pair's configuration), and the loop's two code roundings swapped (row logic_bench).
 
 The crossed corners that the specification's ranges allow (ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, sf and fs at 1.62 V and both temperatures, tt with res and cap high and low, and AVDD and DVDD apart) are run outside CI by `make crossed`, and their figures are in `doc/crossed_corners.rst`.
 
@@ -141,6 +146,6 @@ make demo    # whole circuit in test mode at tt, PDEL = +10, printing the code a
 make test    # builds the loop library and the pair's GDS, runs the measurement tests and signoff run on both configurations, prints signoff/pending
 ```
 
-`make plots` redraws the curves in `doc/` and needs matplotlib, which CI does not install. `make layout-png` redraws the layout picture, and `make crossed` runs the crossed corners.
+`make plots` redraws the curves in `doc/` and needs matplotlib, which CI does not install. `make layout-png` redraws the layout picture, and `make crossed` runs the crossed corners. `make tester` runs the tester's two-sided skew read on the model with known skews, and `make records` the code transfer and tracking records. Their results are in `doc/datasheet.rst`.
 
 `.ci/run` installs the Python packages it needs and calls `make test`. The design review and its coverage are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
