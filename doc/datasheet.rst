@@ -105,9 +105,8 @@ The figures of Section 4 hold under the following conditions.
 
 The following table gives each row of the specification at every corner
 that it names, from one run of `make test` (`.ci/run`) on a clean clone of
-commit e77b495 on 2026-12-20 (view: extracted). That commit's loop
-restarted its accumulator at 0. With the restart at -2 of Section 6 the
-update bench at tt read +16 (`signoff sim`, extracted). The corners are tt (1.80 V,
+commit c9cffff on 2026-12-20 (view: extracted). Both configurations signed
+off with SIGNOFF PASS. The corners are tt (1.80 V,
 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V,
 70 C). Mismatch rows give the statistic of 30 fixed-seed samples, and rows
 with two channels give the worse.
@@ -181,10 +180,10 @@ with two channels give the worse.
      - uW
    * - Net update in 5 ms, D = +400 us, G = 1
      - 1 min
-     - +12
-     - +12
-     - +12
-     - +12
+     - +16
+     - +16
+     - +16
+     - +16
      - LSB/4
    * - Test mode lock, PDEL = +10, G = 1
      - 1
@@ -222,9 +221,9 @@ loop in Icarus. The channels' offsets are set apart by one sigma of their
 difference, taken from the offset rows of the sign-off run of commit
 e77b495 (0.49 mV at tt, ss_cold and ss_hot, 0.56 mV at ff_hot).
 
-The following table gives the model rows at every corner, from `signoff
-sim` of the model bench on the working tree of 2026-12-20 (view: model, with
-parameters from the extracted pair). Test mode runs a 150 Hz tone with
+The following table gives the model rows at every corner, from the
+sign-off run of commit c9cffff (view: model, with parameters from the
+extracted pair). Test mode runs a 150 Hz tone with
 PDEL = +10 at G = 4, and tracking runs 60 to 200 Hz noise at D = 0 at G = 4.
 
 .. list-table::
@@ -396,7 +395,7 @@ D at 20 mVpp. The stretch row judges D = 0 only.
 The loop logic (`rtl/pcc_loop.sv`) went through the stock OpenROAD flow on
 sky130hd (`flow/run_flow.py`, slow corner ss 100 C 1.60 V and fast corner
 ff -40 C 1.95 V, 5% derate, 20 us clock). The following table gives its
-figures from a run of the script on the working tree of 2026-12-20.
+figures from the sign-off run of commit c9cffff.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +414,7 @@ figures from a run of the script on the working tree of 2026-12-20.
    * - Die
      - 220 by 220 um
    * - Run time
-     - 662 s on two threads
+     - 421 s on four threads, 976 CPU seconds
 
 Setup slack is thousands of nanoseconds at both corners, because the logic
 runs at 50 kHz. The drawn preamp pair measures 622.8 by 172.3 um
@@ -426,7 +425,7 @@ The loop's own bench (`tests/logic`, Icarus) checks every PDEL from -16 to
 +15 at each G in test mode, normal-mode delays, both ends of the code range
 with value and sign at each G, GSEL and RST_N changed mid-run and CODE in
 reset. It counted 0 failures, and the reset test counted 0 unknown output
-bits (run of the script on the working tree of 2026-12-20).
+bits (sign-off run of commit c9cffff).
 
 8 Curves
 ========

@@ -37,7 +37,7 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 ## 3 Results
 
-All figures below come from one run of `make test` (`signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit 216a7ef on 2026-12-20. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. The model rows are not built. The verdicts were SIGNOFF PASS for the pair and SIGNOFF FAIL for the whole front end, whose one failure beyond the open items listed in `signoff/pending` was the pending row of the update row, left in after the row was met (the row has since been removed). The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
+All figures below come from one run of `make test` (`signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit c9cffff on 2026-12-20. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. The verdicts were SIGNOFF PASS for the pair and SIGNOFF PASS for the whole front end, and `signoff/pending` lists nothing. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
@@ -49,10 +49,15 @@ All figures below come from one run of `make test` (`signoff run` on `signoff/pr
 | offset_b | Input-referred offset sigma, channel B | 1 mV | 0.44 mV | ff_hot | extracted, mismatch |
 | startup | Outputs within 20 mV of VCMP after a 10 us supply ramp | 10 ms | 0.16 ms | ss_cold | extracted |
 | power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.05 uW | tt | extracted |
-| update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | +12 LSB/4 | every corner | extracted with co-simulated logic |
+| update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | +16 LSB/4 (acc from -2 to +14) | every corner | extracted with co-simulated logic |
 | lock | Test mode, 397 Hz, PDEL = +10, G = 1, mean code of the last 5 ms | 1 code | 0.016 code (mean 10.016) | tt | extracted with co-simulated logic |
-| testmode, agreement, tracking | Behavioural model rows | | not in this run; the datasheet gives them from `signoff sim` of the model bench | | model |
-| logic_bench, logic_reset, route, slack_slow, slack_fast | Logic bench, reset test and flow | | not in this run; the datasheet gives them from runs of their scripts | | |
+| testmode | Model, test mode, 150 Hz at 100 mVpp, PDEL = +10, G = 4, settled code against 10 | 1 code | 0 code | every corner | model, parameters from extracted |
+| agreement | Model's phase delay at 150 Hz against the transistors' | 3 us | 0.94 us | ff_hot | model against extracted |
+| tracking (stretch) | Model, 60 to 200 Hz noise at D = 0, RMS code error, 20 and 5 mVpp | 0.5 code | 0 code | every corner | model |
+| logic_bench | Failed checks of the loop bench around the model | 0 | 0 | | RTL and model |
+| logic_reset | Unknown output bits after reset, Icarus | 0 | 0 | | RTL |
+| route | Routing and antenna violations, stock OpenROAD flow, sky130hd | 0 | 0 | | layout of the logic |
+| slack_slow, slack_fast | Worst setup or hold slack, 5% derate | 0 ns min | 0.48 ns slow, 0.10 ns fast (hold) | | layout of the logic |
 
 The drawn pair has its own row, on the pair alone with 1 kOhm sources and comparator loads, together with DRC (the kit's KLayout deck and Magic's full rules) and LVS, all of which passed.
 
@@ -71,7 +76,7 @@ The project adds the following rows of its own, for cases that the locked rows c
 | release_settle | Output mean after a release at a tone's peak, against a release with quiet inputs, within 2.5 mV | 100 ms | 0 ms | every corner | extracted |
 | release_delay | Delay of the 150 Hz channel after the same release, within 1 us of the quiet release's | 100 ms | 1.66 ms | ss_cold | extracted |
 
-The benches print more than they are judged on. In the same run the high-pass corner was 0.005 Hz at ss_cold, 0.07 Hz at tt and 1.75 Hz at ff_hot, where the well junctions leak most, and the closed-loop bandwidth was 87 to 119 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. `.ci/run` took 1040 s on 8 cores (`make test` 1032 s), and the table of CPU time per bench that it printed is kept in the design review.
+The benches print more than they are judged on. In the same run the high-pass corner was 0.005 Hz at ss_cold, 0.07 Hz at tt and 1.75 Hz at ff_hot, where the well junctions leak most, and the closed-loop bandwidth was 87 to 119 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. `.ci/run` took 1150 s on 8 cores (`make test` 1143 s), with the flow on four threads and every ngspice run on one. The design review keeps the table of CPU time per bench of the run of commit 216a7ef, before the model, the logic and the flow were added.
 
 The curves below were drawn by `make plots` (`tools/plots.py`) from `signoff sim` of the gain and lock benches at tt on the extracted pair, on the working tree of 2026-12-20 with the loop's accumulator restarting at -2. The lock run read a mean code of 10.016 over its last 5 ms. The datasheet, `doc/datasheet.rst`, gathers every figure with its run.
 
