@@ -4,7 +4,9 @@
 // band_noise.sv                seeded 60 to 200 Hz noise for the benches
 // ----------------------------------------------------------------------------
 
-module band_noise #(
+module band_noise
+  import gaussian_pkg::*;
+#(
     parameter real    RMS_V  = 0.017,
     parameter real    STEP_S = 5.0e-6,
     parameter integer SEED   = 1
@@ -12,7 +14,6 @@ module band_noise #(
     output real value
 );
 
-  localparam real PI         = 3.141592653589793;
   localparam real HIGH_COEFF = 1.0 / (1.0 + 2.0 * PI * 60.0 * STEP_S);
   localparam real LOW_COEFF  = (2.0 * PI * 200.0 * STEP_S) / (1.0 + 2.0 * PI * 200.0 * STEP_S);
 
@@ -21,27 +22,9 @@ module band_noise #(
   // 71 Hz of it (read back from the tester's stimulus).
   localparam real SCALE = RMS_V / $sqrt(71.0 * 2.0 * STEP_S);
 
-  // xorshift32 and Box-Muller
   logic [31:0] state = 32'h2545f491;
   real         white = 0.0, last_white = 0.0, last_high = 0.0;
   real         high_1 = 0.0, high_2 = 0.0, low_1 = 0.0, low_2 = 0.0;
-
-  function automatic logic [31:0] xorshift(input logic [31:0] x);
-    logic [31:0] y;
-    y = x ^ (x << 13);
-    y = y ^ (y >> 17);
-    return y ^ (y << 5);
-  endfunction
-
-  task automatic gaussian(output real sample);
-    real first;
-    real second;
-    state  = xorshift(state);
-    first  = (real'(state) + 1.0) / 4294967297.0;
-    state  = xorshift(state);
-    second = (real'(state) + 1.0) / 4294967297.0;
-    sample = $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
-  endtask
 
   initial begin
     value = 0.0;
@@ -50,7 +33,7 @@ module band_noise #(
 
   always begin
     #(STEP_S * 1.0e9);
-    gaussian(white);
+    gaussian(state, white);
     high_1     = HIGH_COEFF * (high_1 + white - last_white);
     last_white = white;
     high_2     = HIGH_COEFF * (high_2 + high_1 - last_high);

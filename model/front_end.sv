@@ -4,7 +4,9 @@
 // front_end.sv                 real-number model of the analog front end
 // ----------------------------------------------------------------------------
 
-module front_end_model #(
+module front_end_model
+  import gaussian_pkg::*;
+#(
     parameter real    GAIN_DB       = 20.0,         // preamp gain at 150 Hz
     parameter real    HIGHPASS_HZ   = 0.1,          // high-pass corner
     parameter real    DELAY_US      = 2.5,          // used only where a low-pass corner is 0
@@ -26,7 +28,6 @@ module front_end_model #(
     output logic sign_b
 );
 
-  localparam real PI         = 3.14159265358979;
   localparam real TONE_HZ    = 150.0;
   localparam real DT         = STEP_US * 1.0e-6;
   localparam int  DELAY_SIZE = 1024;
@@ -93,32 +94,6 @@ module front_end_model #(
   // Pure delay in whole steps and a linear share of the next one
   localparam int  DELAY_STEPS = $rtoi(DELAY_US / STEP_US);
   localparam real DELAY_FRAC  = DELAY_US / STEP_US - DELAY_STEPS;
-
-  // --------------------------------------------------------------------------
-  // Noise generator
-  // --------------------------------------------------------------------------
-  // xorshift32 and Box-Muller, so Icarus and Verilator draw the same sequence.
-
-  function automatic logic [31:0] xorshift(input logic [31:0] x);
-    logic [31:0] y;
-    y = x ^ (x << 13);
-    y = y ^ (y >> 17);
-    return y ^ (y << 5);
-  endfunction
-
-  function automatic real uniform(input logic [31:0] x);
-    return (real'(x) + 1.0) / 4294967297.0;
-  endfunction
-
-  task automatic gaussian(inout logic [31:0] state, output real value);
-    real first;
-    real second;
-    state  = xorshift(state);
-    first  = uniform(state);
-    state  = xorshift(state);
-    second = uniform(state);
-    value  = $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
-  endtask
 
   // --------------------------------------------------------------------------
   // State

@@ -468,7 +468,8 @@ def compile_model(folder, name, parameters):
     image = os.path.join(folder, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-o", image]
     command += [f"-Pmodel_tb.{key}={value}" for key, value in parameters.items()]
-    command += [os.path.join(ROOT, "model", "front_end.sv"), os.path.join(ROOT, "rtl", "pcc_loop.sv"), testbench]
+    command += [os.path.join(ROOT, "model", name) for name in ("gaussian_pkg.sv", "front_end.sv")]
+    command += [os.path.join(ROOT, "rtl", "pcc_loop.sv"), testbench]
     log = os.path.join(folder, f"{name}_build.log")
     run(command, folder, log, "iverilog")
     with open(log, errors="replace") as handle:

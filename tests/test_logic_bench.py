@@ -12,6 +12,7 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "logic", "run_logic.sh")
 
 STUB_LOOP = "module pcc_loop; endmodule\n"
 STUB_MODEL = "module front_end_model; endmodule\n"
+STUB_PACKAGE = "package gaussian_pkg; endpackage\n"
 
 
 # ----------------------------------------------------------------------------
@@ -26,6 +27,7 @@ def tree(root, loop_bench, reset_test, model=STUB_MODEL):
     """A project tree whose sources print what the test needs."""
     files = {
         "rtl/pcc_loop.sv": STUB_LOOP,
+        "model/gaussian_pkg.sv": STUB_PACKAGE,
         "model/front_end.sv": model,
         "tests/logic/loop_bench.sv": loop_bench,
         "tests/logic/reset_test.sv": reset_test,

@@ -21,7 +21,7 @@ import sys
 import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["model/record.sv", "model/band_noise.sv", "model/front_end.sv", "rtl/pcc_loop.sv"]
+SOURCES = ["model/gaussian_pkg.sv", "model/record.sv", "model/band_noise.sv", "model/front_end.sv", "rtl/pcc_loop.sv"]
 GSEL = {1: 0, 2: 1, 4: 2}
 TRACK_DELAYS = (-100, -50, 0, 50, 100)
 TRACK_LEVELS_VPP = (0.005, 0.02, 0.1)

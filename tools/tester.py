@@ -18,7 +18,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["model/tester.sv", "model/band_noise.sv", "model/front_end.sv", "rtl/pcc_loop.sv"]
+SOURCES = ["model/gaussian_pkg.sv", "model/tester.sv", "model/band_noise.sv", "model/front_end.sv", "rtl/pcc_loop.sv"]
 CODE_US = 20.0
 ACCEPT_CODES = 3.0
 

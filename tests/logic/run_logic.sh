@@ -24,11 +24,12 @@ for tool in iverilog vvp; do
 done
 
 loop=rtl/pcc_loop.sv
+random=model/gaussian_pkg.sv
 model=model/front_end.sv
 bench=tests/logic/loop_bench.sv
 reset=tests/logic/reset_test.sv
 
-for source in "$loop" "$model" "$bench" "$reset"; do
+for source in "$loop" "$random" "$model" "$bench" "$reset"; do
     [ -f "$source" ] || fail "$source not found (run from the project's root)"
 done
 
@@ -67,5 +68,5 @@ run() {
     grep -E "^$figure = [0-9]+$" "$work/$name.log"
 }
 
-run loop_bench failures "$bench" "$model" "$loop"
+run loop_bench failures "$bench" "$random" "$model" "$loop"
 run reset_test unknown_outputs "$reset" "$loop"
