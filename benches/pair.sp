@@ -26,8 +26,8 @@ Rb      SRC_B  INB     1k
 
 Xbias   AVDD 0 IREF VBP VBPC VBN VBNC VREF VCMP                       bias
 Xpair   AVDD 0 INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF
-+       NWA PWA NWB PWB                                               preamp_pair
-Xwells  0 VREF NWA PWA NWB PWB                                        preamp_wells
++       VCMP PWA PWB                                                  preamp_pair
+Xwells  0 VREF PWA PWB                                                preamp_wells
 Xcmpa   AVDD 0 CLK OUTA VCMP SIGN_A                                   comparator
 Xcmpb   AVDD 0 CLK OUTB VCMP SIGN_B                                   comparator
 Cla     SIGN_A 0       10f

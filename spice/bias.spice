@@ -46,6 +46,11 @@ XMP3   P3    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=
 XMP3C  VREF  VBPC  P3    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 XMP4   P4    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 XMP4C  VCMP  VBPC  P4    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+* feeds of the two preamp followers, whose drains sit on VCMP
+XMP5   P5    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP5C  VCMP  VBPC  P5    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP6   P6    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP6C  VCMP  VBPC  P6    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 
 * ============================================================================
 * nfet bias lines
@@ -89,5 +94,7 @@ C_wire_P1    P1    AVSS 1f
 C_wire_P2    P2    AVSS 1f
 C_wire_P3    P3    AVSS 1f
 C_wire_P4    P4    AVSS 1f
+C_wire_P5    P5    AVSS 1f
+C_wire_P6    P6    AVSS 1f
 
 .ends bias

@@ -9,8 +9,8 @@
 Xmux   AVDD AVSS TEST MIC_A MIC_B INA INB                           testmux
 Xbias  AVDD AVSS IREF VBP VBPC VBN VBNC VREF VCMP                   bias
 Xpre   AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF
-+      NWA PWA NWB PWB                                            preamp_pair
-Xwells AVSS VREF NWA PWA NWB PWB                                   preamp_wells
++      VCMP PWA PWB                                           preamp_pair
+Xwells AVSS VREF PWA PWB                                           preamp_wells
 Xcmpa  AVDD AVSS CLK OUTA VCMP SIGN_A                               comparator
 Xcmpb  AVDD AVSS CLK OUTB VCMP SIGN_B                               comparator
 

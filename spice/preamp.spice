@@ -2,7 +2,7 @@
 * preamp.spice             20 dB capacitive-feedback microphone preamplifier
 * ----------------------------------------------------------------------------
 
-.subckt preamp AVDD AVSS IN OUT RST VBP VBPC VBN VBNC VREF MID MIDN
+.subckt preamp AVDD AVSS IN OUT RST RSTB VBP VBPC VBN VBNC VREF VCMP MIDN
 
 * ============================================================================
 * Amplifier
@@ -53,50 +53,76 @@ XCF1   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XCF2   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 * ============================================================================
+* Output low-pass
+* ============================================================================
+* A unity-gain transconductance follower charges LP, so LP carries the mean
+* of OUT and the follower below sees only a few millivolts of a loud tone.
+* Its current is odd in OUT - LP and bounded, so a tone slews LP
+* symmetrically about the tone's mean and nothing is rectified.
+
+* input pair, nfet for the common mode near VCMP
+* Each device is a self-cascode, a long device under a wide short one on
+* the same gate, so the long device's drain sits a few thermal voltages
+* above its source whatever LD and LP are. Plain devices, whose drains sat
+* 0.6 V apart, left LP 5 mV off OUT at ff_hot.
+XML1   M1   OUT  LT   AVSS  sky130_fd_pr__nfet_01v8 W=4    L=16   as=1.16   ad=1.16   ps=8.58   pd=8.58
+XML1C  LD   OUT  M1   AVSS  sky130_fd_pr__nfet_01v8 W=4    L=1    as=1.16   ad=1.16   ps=8.58   pd=8.58
+XML2   M2   LP   LT   AVSS  sky130_fd_pr__nfet_01v8 W=4    L=16   as=1.16   ad=1.16   ps=8.58   pd=8.58
+XML2C  LP   LP   M2   AVSS  sky130_fd_pr__nfet_01v8 W=4    L=1    as=1.16   ad=1.16   ps=8.58   pd=8.58
+* pfet mirror, self-cascoded alike
+XML3   M3   LD   AVDD AVDD  sky130_fd_pr__pfet_01v8 W=4    L=16   as=1.16   ad=1.16   ps=8.58   pd=8.58
+XML3C  LD   LD   M3   AVDD  sky130_fd_pr__pfet_01v8 W=8    L=1    as=2.32   ad=2.32   ps=16.58  pd=16.58
+XML4   M4   LD   AVDD AVDD  sky130_fd_pr__pfet_01v8 W=4    L=16   as=1.16   ad=1.16   ps=8.58   pd=8.58
+XML4C  LP   LD   M4   AVDD  sky130_fd_pr__pfet_01v8 W=8    L=1    as=2.32   ad=2.32   ps=16.58  pd=16.58
+* tail, about 80 pA
+* Sixteen long devices in series on VBN carry about 1/600 of a bias unit,
+* so a loud 60 Hz tone leaves about 10 mV of ripple on LP. L stays at 16,
+* because the model bin of W = 0.42, L = 20 has a negative channel-length
+* modulation at ss.
+XMLT1  LT   VBN  LT1  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+XMLT2  LT1  VBN  LT2  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+XMLT3  LT2  VBN  LT3  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+XMLT4  LT3  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+* low-pass capacitor, about 40 pF of gate
+XMLC   AVSS LP   AVSS AVSS  sky130_fd_pr__nfet_01v8 W=10   L=10   m=48   as=0 ad=0 ps=0 pd=0
+* fast-start bypass, closed while RST is high
+XMLS   LP   RST  OUT  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+
+* ============================================================================
 * DC feedback
 * ============================================================================
 
-* output follower, 50 nA
+* follower, 50 nA
 * 50 um2 and long, so its Vgs tracks the replica in the bias block and
-* varies little over the corners. Its drain is on OUT, as the replica's is
-* on VCMP, so the two see the same Vds at every supply.
-XMF    OUT  OUT  FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
-* follower feed, one cascoded bias unit into OUT
-* The OTA takes up only its mismatch against the sink, about 1 nA, which
-* is 0.07 mV at its input.
-XMFP   FP   VBP  AVDD AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8    as=1.8125 ad=1.8125 ps=13.08  pd=13.08
-XMFPC  OUT  VBPC FP   AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1    as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+* varies little over the corners. Its drain is on VCMP, as the replica's
+* is, so both see the same Vds at every supply and under any output swing.
+XMF    VCMP LP   FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
 * follower sink, copy of the bias master
 * 1 % wider than the master because it runs at a lower drain voltage
 XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1  L=8    as=2.349  ad=2.349  ps=16.78  pd=16.78
 
-* pseudo-resistor, pfet pair
-* Two pfets back to back with the gates on MID. One of them always sits at
-* Vsg = 0, so the current stays at leakage level for either polarity and the
-* feedback resistance is far above 1 TOhm. MID follows the higher of SUM and
-* FOL, so the n-well on MID never forward-biases the diffusion on SUM. With
-* the wells on FOL, a 0.5 V output swing forward-biases the SUM junctions
-* every cycle and at 70 C shifts the output 0.15 V below VCMP.
-XMR1   MID  MID  SUM  MID   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
-XMR2   MID  MID  FOL  MID   sky130_fd_pr__pfet_01v8 W=0.42 L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
-
 * pseudo-resistor, nfet pair
-* Mirror image of the pfet pair. MIDN follows the lower of SUM and FOL and
-* biases its p-well, so the nfet diffusions on SUM are never forward-biased
-* either. The p-well's deep n-well sits on VREF. On FOL, that junction was
-* reverse-biased whenever FOL rose above SUM, and its current reached SUM
-* through the p-well, a negative conductance that outgrew the pair's at
-* 70 C. W/L of 1/4 carries the n-well's leakage at ss_hot with 0.9 mV at
-* the output of the extracted pair.
-XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.145  ad=0.29   ps=1.29   pd=2.58
-XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=1    L=4    as=0.29   ad=0.29   ps=2.58   pd=2.58
+* Two long devices back to back with the gates on MIDN, in an
+* isolated p-well on MIDN. MIDN follows the lower of SUM and FOL and biases
+* the p-well, so no diffusion on SUM is ever forward-biased. The deep
+* n-well sits on VREF, the DC level of both ends, so the p-well junction
+* carries no current at rest. No n-well floats on a signal node.
+* The whole row, pair, switch and dummies, is one diffusion strip, so each
+* internal strip between two gates is shared; the area and perimeter
+* figures below are the shares. The junctions of SUM and FOL to the
+* p-well leak about 2 pS each at ff and 70 C and set the floor of the
+* high-pass corner, so the strips are kept few and short.
+XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.1050 ad=0.1218 ps=0.50   pd=1.42
+XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.1050 ad=0.1218 ps=0.50   pd=1.42
 
 * fast-start switch, closed while RST is high
-* A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used,
-* in the p-well of the nfet pair. It shares its SUM diffusion with XMN1, so
-* each carries half of it. Minimum size for the charge it injects at
-* release, which still moves the output about 9 mV at tt (0.9 mV at the
-* input) and decays with the pseudo-resistor.
-XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.145  ad=0.1218 ps=1.29   pd=1.42
+* A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used.
+* L = 0.3 gives it twice the channel charge of its dummy.
+XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  as=0.1050 ad=0.1050 ps=0.50   pd=0.50
+* charge dummies, driven in antiphase
+* The one on SUM takes back the charge that the switch leaves on SUM at
+* release. Its twin on FOL gives FOL the same junctions as SUM.
+XMSD   SUM  RSTB SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1050 ad=0.1050 ps=0.50   pd=0.50
+XMSE   FOL  RSTB FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1050 ad=0.1050 ps=0.50   pd=0.50
 
 .ends preamp

@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * preamp_pair.spice        two matched preamps with shared reset driver
 * ----------------------------------------------------------------------------
-* NWA and NWB are the n-wells of the pseudo-resistors. They are ports so that
+* PWA and PWB are the p-wells of the pseudo-resistors. They are ports so that
 * the level above can attach their junctions, which extraction leaves out.
 
-.subckt preamp_pair AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF NWA PWA NWB PWB
+.subckt preamp_pair AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF VCMP PWA PWB
 
 * reset driver
 * It only drives small switch gates. RST_N comes from the logic supply,
@@ -17,6 +17,10 @@ XMIN   RST  RST_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0
 * and the input clamps have opened.
 XMDP   CONN RST  AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=4    as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMDN   CONN RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* charge dummy driver, RST inverted
+XMBP   RSTB RST  AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMBN   RSTB RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ============================================================================
 * Input hold
@@ -40,7 +44,7 @@ XMGB   PB   RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.
 * Channels
 * ============================================================================
 
-XPA    AVDD AVSS PA  OUTA RST VBP VBPC VBN VBNC VREF NWA PWA preamp
-XPB    AVDD AVSS PB  OUTB RST VBP VBPC VBN VBNC VREF NWB PWB preamp
+XPA    AVDD AVSS PA  OUTA RST RSTB VBP VBPC VBN VBNC VREF VCMP PWA preamp
+XPB    AVDD AVSS PB  OUTB RST RSTB VBP VBPC VBN VBNC VREF VCMP PWB preamp
 
 .ends preamp_pair

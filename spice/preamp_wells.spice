@@ -9,13 +9,9 @@
 * with the saturation current densities, emission coefficient and
 * temperature law of the kit's model of that junction.
 
-.subckt preamp_wells AVSS VREF NWA PWA NWB PWB
+.subckt preamp_wells AVSS VREF PWA PWB
 
-* pfet pair n-wells to substrate, kit model pd2nw
-XJNWA  AVSS NWA  junction_nw  area=3.33  perim=9.60
-XJNWB  AVSS NWB  junction_nw  area=3.33  perim=9.60
-
-* nfet pair p-wells to their deep n-wells on VREF, kit model pw2dn
+* pseudo-resistor p-wells to their deep n-wells on VREF, kit model pw2dn
 XJPWA  PWA  VREF junction_pw  area=22.64 perim=28.76
 XJPWB  PWB  VREF junction_pw  area=22.64 perim=28.76
 
@@ -24,11 +20,6 @@ XJDNWA AVSS VREF junction_dnw area=59.12 perim=37.56
 XJDNWB AVSS VREF junction_dnw area=59.12 perim=37.56
 
 .ends preamp_wells
-
-.subckt junction_nw a c area=1 perim=1
-D1     a    c    well_nw
-.model well_nw  d is={4.21e-18*area + 4.94e-18*perim}   n=1.0791 xti=5.2 eg=1.17 tnom=30
-.ends junction_nw
 
 .subckt junction_pw a c area=1 perim=1
 D1     a    c    well_pw
