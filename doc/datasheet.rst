@@ -417,8 +417,8 @@ figures from the sign-off run of commit c9cffff.
      - 421 s on four threads, 976 CPU seconds
 
 Setup slack is thousands of nanoseconds at both corners, because the logic
-runs at 50 kHz. The drawn preamp pair measures 622.8 by 172.3 um
-(107,000 um2). The bias, comparators and test multiplexer are not drawn.
+runs at 50 kHz. The drawn preamp pair measures 678.6 by 174.0 um
+(118,100 um2). The bias, comparators and test multiplexer are not drawn.
 Both areas are reported, not bound.
 
 The loop's own bench (`tests/logic`, Icarus) checks every PDEL from -16 to

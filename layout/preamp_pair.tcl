@@ -81,7 +81,8 @@ proc port_label {name layer x y} {
 # ============================================================================
 # Each device comes from the kit generator with its guard ring, which is its
 # body contact. The gate contacts and the guard ring's metal face the routing
-# channel. Every terminal gets a via1 pad, recorded in the global list
+# channel, and the body contact sits at the ring's corner on side -s, toward
+# the array. Every terminal gets a via1 pad, recorded in the global list
 # "terminals" as {half net x y}, and is later run to its track in metal2.
 
 set terminals {}
@@ -90,22 +91,26 @@ set terminals {}
 set gate_offset(p) 0.32
 set gate_offset(n) 0.275
 
-proc mos {half type name x_ring y_edge w l nf nets gate body {spread 0.145}} {
+proc mos {half type name x_ring y_edge w l nf nets gate body spread s {dir ""}} {
     global terminals gate_offset
     set gpc $gate_offset($type)
     set pitch [expr {$l + 2.0 * $spread}]
     set gx [expr {$nf * $pitch + 1.14}]
     set gy [expr {$w + $gpc + 0.985}]
 
-    # pfets sit above the channel, nfets below it
-    if {$type eq "p"} {
-        set dir -1
-        set device sky130::sky130_fd_pr__pfet_01v8
+    # pfets sit above the channel and face down, nfets below it and face up
+    if {$dir eq ""} {
+        set dir [expr {$type eq "p" ? -1 : 1}]
+    }
+    if {$dir < 0} {
         set options [list topc 0 botc 1 viagb 100]
     } else {
-        set dir 1
-        set device sky130::sky130_fd_pr__nfet_01v8
         set options [list topc 1 botc 0 viagt 100]
+    }
+    if {$type eq "p"} {
+        set device sky130::sky130_fd_pr__pfet_01v8
+    } else {
+        set device sky130::sky130_fd_pr__nfet_01v8
     }
     set params [dict merge [${device}_defaults] \
         [list w $w l $l nf $nf gate_to_diffcont $spread] $options]
@@ -125,10 +130,10 @@ proc mos {half type name x_ring y_edge w l nf nets gate body {spread 0.145}} {
 
     # diffusion centre, shifted off the ring centre by the one-sided gate contact
     set yc [expr {$y0 - $dir * ($gpc + 0.035) / 2.0}]
-    mos_terminals $half $type $x0 $yc $w $nf $pitch $nets $gate
+    mos_terminals $half $type $x0 $yc $w $nf $pitch $nets $gate $dir
 
     # body, at the corner of the guard ring
-    set x_b [on_grid [expr {$x0 - $gx / 2.0 - 0.05}]]
+    set x_b [on_grid [expr {$x0 - $s * ($gx / 2.0 + 0.05)}]]
     set y_b [on_grid [expr {$y0 + $dir * $gy / 2.0}]]
     via1 $x_b $y_b
     lappend terminals [list $half $body $x_b $y_b]
@@ -143,9 +148,11 @@ proc contact_spread {l} {
 }
 
 # source, drain and gate pads of a device centred on (x0, yc)
-proc mos_terminals {half type x0 yc w nf pitch nets gate} {
+proc mos_terminals {half type x0 yc w nf pitch nets gate {dir ""}} {
     global terminals gate_offset
-    set dir [expr {$type eq "p" ? -1 : 1}]
+    if {$dir eq ""} {
+        set dir [expr {$type eq "p" ? -1 : 1}]
+    }
     set y_sd [on_grid [expr {$yc + $dir * max(0.0, $w / 2.0 - 0.215)}]]
     for {set j 0} {$j <= $nf} {incr j} {
         set x [on_grid [expr {$x0 + ($j - $nf / 2.0) * $pitch}]]
@@ -243,86 +250,155 @@ proc isolated_pwell {half hx0 hy0 hx1 hy1 s} {
 # MIM capacitor array
 # ============================================================================
 # Active units fill 11 columns by 7 rows around the array centre, with one
-# ring of dummy units around them. Channel A takes the input units on even
-# (column + row), channel B those on odd, so both share the centre; the three
-# feedback units of each channel form a triangle about the centre. Dummies
-# have both plates on AVSS. The input units' bottom plates are the preamp
-# inputs behind the input switches (PA, PB).
+# ring of dummy units around them. Each active row holds one channel's units
+# (channel A rows -3, 1 and 2, channel B rows 3, -1 and -2), and each row's
+# middle unit is a feedback unit, so both channels' input and feedback units
+# share the centre. The map is its own mirror image about the horizontal axis
+# with the channels exchanged. Row 0 is dummies. Dummies have both plates on
+# AVSS. The input units' bottom plates are the preamp inputs behind the input
+# switches (PA, PB).
 
 set pitch_x 18.0
 set pitch_y 17.0
 set cap_params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15 l 15}]
 
-# unit outline about its own centre: bottom plate from -7.7 to 9.16 in x
-set unit_left  -7.7
-set unit_right  9.16
+# bottom plate of a unit facing right, about the unit's centre
+set plate_near -7.7
+set plate_far   9.16
+set strip_dx    8.3
+
+set channel_rows(A) {-3 1 2}
+set channel_rows(B) {3 -1 -2}
+set feedback_units(A) {{0 -3} {0 1} {0 2}}
+set feedback_units(B) {{0 3} {0 -1} {0 -2}}
 
 proc unit_role {c r} {
-    if {abs($c) == 6 || abs($r) == 4} {return dummy}
-    if {$c == 0 && $r == 0} {return dummy}
-    if {[lsearch -exact {{0 2} {-1 -1} {1 -1}} [list $c $r]] >= 0} {return OUTA}
-    if {[lsearch -exact {{0 -2} {-1 1} {1 1}} [list $c $r]] >= 0} {return OUTB}
-    set spare {{-5 -3} {5 3} {-4 -3} {4 3} {-5 -2} {5 2} {5 -2} {-5 2} {4 -3} {-4 3}}
-    if {[lsearch -exact $spare [list $c $r]] >= 0} {return dummy}
-    if {($c + $r) % 2 == 0} {return INA}
-    return INB
+    global channel_rows feedback_units
+    if {abs($c) == 6 || abs($r) == 4 || $r == 0} {return dummy}
+    foreach channel {A B} {
+        if {[lsearch -exact $feedback_units($channel) [list $c $r]] >= 0} {return OUT$channel}
+    }
+    foreach channel {A B} {
+        if {[lsearch -exact $channel_rows($channel) $r] >= 0} {return IN$channel}
+    }
+    error "row $r belongs to no channel"
 }
 
-# bottom plate strap offsets in each row, metal2 under the units
-array set strap_dy {INA -6.0 OUTA -3.0 AVSS 0.0 OUTB 3.0 INB 6.0}
-# summing node straps, metal5 over the units
-array set sum_dy {A 3.5 B -3.5}
+# Units right of the axis face right and those left of it are flipped, so the
+# plates are mirrored about the axis. The middle column faces left above the
+# centre, so the array is also its own image through the centre.
+proc unit_facing {c r} {
+    if {$c > 0 || ($c == 0 && $r <= 0)} {return 1}
+    return -1
+}
+
+proc plate_edges {c r} {
+    global pitch_x plate_near plate_far
+    set x [expr {$c * $pitch_x}]
+    set f [unit_facing $c $r]
+    return [lsort -real [list [expr {$x + $f * $plate_near}] [expr {$x + $f * $plate_far}]]]
+}
+
+# where the bottom plate leaves the top plate, and its vias land
+proc strip_x {c r} {
+    global pitch_x strip_dx
+    return [expr {$c * $pitch_x + [unit_facing $c $r] * $strip_dx}]
+}
+
+# Bottom plate straps in metal2 under a row of channel A, offset from the row
+# centre; channel B's are mirrored about the row centre, so each row of B is
+# the image of a row of A through the array centre. Summing node straps run
+# on metal5 along the row centre.
+array set strap_dy {IN -5.0 OUT 5.0}
+array set channel_sign {A 1 B -1}
+
+proc strap_y {net r} {
+    global pitch_y strap_dy channel_sign
+    set channel [string index $net end]
+    set kind [string range $net 0 end-1]
+    return [expr {$r * $pitch_y + $channel_sign($channel) * $strap_dy($kind)}]
+}
 
 # bus positions beside the array
-set array_left  [expr {-6 * $pitch_x + $unit_left}]
-set array_right [expr {6 * $pitch_x + $unit_right}]
-set x_in(A)  [expr {$array_left - 1.5}]
+set array_half [expr {6 * $pitch_x + $plate_far}]
+set x_in(A)  [expr {-$array_half - 1.5}]
 set x_out(A) [expr {$x_in(A) - 1.5}]
 set x_sum(A) [expr {$x_out(A) - 2.5}]
-set x_in(B)  [expr {$array_right + 1.5}]
+set x_in(B)  [expr {$array_half + 1.5}]
 set x_out(B) [expr {$x_in(B) + 1.5}]
 set x_sum(B) [expr {$x_out(B) + 2.5}]
 
+# A strap stops the build if it would touch another net's strap in its row.
+proc strap {layer net y x0 x1 width} {
+    global row_straps
+    foreach other $row_straps {
+        lassign $other o_layer o_net o_y o_x0 o_x1 o_width
+        if {$o_layer ne $layer || $o_net eq $net} continue
+        set gap [expr {abs($y - $o_y) - ($width + $o_width) / 2.0}]
+        if {$gap < 1.6 && $x0 < $o_x1 + 1.6 && $o_x0 < $x1 + 1.6} {
+            error "straps of $net and $o_net meet at y = $y"
+        }
+    }
+    lappend row_straps [list $layer $net $y $x0 $x1 $width]
+    hwire $layer $y $x0 $x1 $width
+}
+
+proc place_unit {index c r} {
+    global pitch_x pitch_y cap_params plate_near plate_far
+    set x [expr {$c * $pitch_x}]
+    set y [expr {$r * $pitch_y}]
+    box values [iu [expr {$x + $plate_near}]] [iu [expr {$y - 7.7}]] \
+        [iu [expr {$x + $plate_near}]] [iu [expr {$y - 7.7}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$index {*}$cap_params
+    if {[unit_facing $c $r] < 0} {
+        select cell C$index
+        sideways
+        move to [iu [expr {$x - $plate_far}]] [iu [expr {$y - 7.7}]]
+        select clear
+    }
+}
+
 proc draw_array {} {
-    global pitch_x pitch_y cap_params strap_dy sum_dy x_in x_out x_sum
+    global pitch_x pitch_y x_in x_out x_sum row_straps
     set index 0
     for {set r -4} {$r <= 4} {incr r} {
         set y [expr {$r * $pitch_y}]
+        set row_straps {}
         foreach net {INA OUTA AVSS OUTB INB} {set reach($net) {}}
         set sum_reach(A) {}
         set sum_reach(B) {}
         set ring_avss {}
         for {set c -6} {$c <= 6} {incr c} {
             set x [expr {$c * $pitch_x}]
+            set f [unit_facing $c $r]
             set role [unit_role $c $r]
-            box values [iu [expr {$x - 7.7}]] [iu [expr {$y - 7.7}]] \
-                [iu [expr {$x - 7.7}]] [iu [expr {$y - 7.7}]]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$index {*}$cap_params
+            place_unit $index $c $r
             incr index
             if {$role eq "dummy"} {
                 # top plate to bottom plate
-                rect m4 [expr {$x + 7.0}] [expr {$y - 1.0}] [expr {$x + 8.9}] [expr {$y + 1.0}]
+                rect m4 [expr {$x + $f * 7.0}] [expr {$y - 1.0}] [expr {$x + $f * 8.9}] [expr {$y + 1.0}]
                 if {abs($c) == 6 || abs($r) == 4} {
                     # ring units joined in metal3
                     if {abs($r) == 4 && $c < 6} {
-                        rect m3 [expr {$x + 9.0}] [expr {$y - 7.7}] \
-                            [expr {$x + $pitch_x - 7.5}] [expr {$y + 7.7}]
+                        set right [lindex [plate_edges $c $r] 1]
+                        set left [lindex [plate_edges [expr {$c + 1}] $r] 0]
+                        rect m3 [expr {$right - 0.16}] [expr {$y - 7.7}] [expr {$left + 0.2}] [expr {$y + 7.7}]
                     }
                     if {abs($c) == 6 && $r < 4} {
-                        rect m3 [expr {$x - 7.7}] [expr {$y + 7.5}] \
-                            [expr {$x + 9.16}] [expr {$y + $pitch_y - 7.5}]
+                        lassign [plate_edges $c $r] x0 x1
+                        rect m3 $x0 [expr {$y + 7.5}] $x1 [expr {$y + $pitch_y - 7.5}]
                     }
-                    if {abs($c) == 6 && abs($r) < 4} {lappend ring_avss [expr {$x + 8.3}]}
+                    if {abs($c) == 6 && abs($r) < 4} {lappend ring_avss [strip_x $c $r]}
                 } else {
-                    via2 [expr {$x + 8.3}] [expr {$y + $strap_dy(AVSS)}]
-                    lappend reach(AVSS) [expr {$x + 8.3}]
+                    via2 [strip_x $c $r] $y
+                    lappend reach(AVSS) [strip_x $c $r]
                 }
                 continue
             }
             set channel [string index $role end]
-            via2 [expr {$x + 8.3}] [expr {$y + $strap_dy($role)}]
-            lappend reach($role) [expr {$x + 8.3}]
-            via4 $x [expr {$y + $sum_dy($channel)}]
+            via2 [strip_x $c $r] [strap_y $role $r]
+            lappend reach($role) [strip_x $c $r]
+            via4 $x $y
             lappend sum_reach($channel) $x
         }
 
@@ -331,17 +407,16 @@ proc draw_array {} {
             if {$reach($net) eq {}} continue
             set channel [string index $net end]
             set bus [expr {[string match IN* $net] ? $x_in($channel) : $x_out($channel)}]
-            set ys [expr {$y + $strap_dy($net)}]
+            set ys [strap_y $net $r]
             set xs [concat $reach($net) $bus]
-            hwire m2 $ys [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
+            strap m2 $net $ys [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] 0.5
             via2 $bus $ys
         }
         if {$reach(AVSS) ne {}} {
-            set ys [expr {$y + $strap_dy(AVSS)}]
-            foreach xv $ring_avss {via2 $xv $ys}
+            foreach xv $ring_avss {via2 $xv $y}
             set xs [concat $reach(AVSS) $ring_avss]
-            hwire m2 $ys [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
+            strap m2 AVSS $y [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] 0.5
         }
 
@@ -349,8 +424,7 @@ proc draw_array {} {
         foreach channel {A B} {
             if {$sum_reach($channel) eq {}} continue
             set xs [concat $sum_reach($channel) $x_sum($channel)]
-            hwire m5 [expr {$y + $sum_dy($channel)}] \
-                [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] \
+            strap m5 SUM$channel $y [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] 1.6
         }
     }
@@ -365,21 +439,30 @@ proc draw_array {} {
 # the shared nets continue on metal4 spines to the bus under the array.
 
 # device rows, from the array outward: name w l nf {contact nets} gate body
+# Contact nets run away from the array in channel B and are mirrored in A.
+# Each matched group has a dummy of its own size at either end, all of whose
+# terminals sit on the supply.
 set p_row {
+    XDP1  10    1    1 {AVDD AVDD}            AVDD AVDD
     XM1a  10    1    2 {N1 CS N1}             SUM  CS
     XM2a  10    1    2 {N2 CS N2}             VREF CS
     XM2b  10    1    2 {N2 CS N2}             VREF CS
     XM1b  10    1    2 {N1 CS N1}             SUM  CS
+    XDP2  10    1    1 {AVDD AVDD}            AVDD AVDD
     XMFPC 6.26  1    1 {OUT FP}               VBPC AVDD
     XMFP  6.26  8    1 {FP AVDD}              VBP  AVDD
+    XDP3  10.42 1    1 {AVDD AVDD}            AVDD AVDD
     XM7Ca 10.42 1    3 {X D7 X D7}            VBPC AVDD
     XM8Ca 10.42 1    3 {OUT D8 OUT D8}        VBPC AVDD
     XM8Cb 10.42 1    3 {OUT D8 OUT D8}        VBPC AVDD
     XM7Cb 10.42 1    3 {X D7 X D7}            VBPC AVDD
+    XDP4  10.42 1    1 {AVDD AVDD}            AVDD AVDD
+    XDP5  12.5  4    1 {AVDD AVDD}            AVDD AVDD
     XM7a  12.5  4    1 {D7 AVDD}              X    AVDD
     XM8a  12.5  4    1 {D8 AVDD}              X    AVDD
     XM8b  12.5  4    1 {D8 AVDD}              X    AVDD
     XM7b  12.5  4    1 {D7 AVDD}              X    AVDD
+    XDP6  12.5  4    1 {AVDD AVDD}            AVDD AVDD
     XMT   10.42 8    6 {CS AVDD CS AVDD CS AVDD CS} VBP AVDD
 }
 set n_row {
@@ -387,14 +470,17 @@ set n_row {
     XMFS  8.1   8    1 {FOL AVSS}             VBN  AVSS
     XM5C  10    1    1 {X D5}                 VBNC AVSS
     XM6C  10    1    1 {OUT D6}               VBNC AVSS
+    XDN1  10    5    1 {AVSS AVSS}            AVSS AVSS
     XM3a  10    5    1 {N1 AVSS}              N1   AVSS
     XM4a  10    5    1 {N2 AVSS}              N2   AVSS
     XM4b  10    5    1 {N2 AVSS}              N2   AVSS
     XM3b  10    5    1 {N1 AVSS}              N1   AVSS
+    XDN2  10    5    1 {AVSS AVSS}            AVSS AVSS
     XM5a  10    5    2 {D5 AVSS D5}           N1   AVSS
     XM6a  10    5    2 {D6 AVSS D6}           N2   AVSS
     XM6b  10    5    2 {D6 AVSS D6}           N2   AVSS
     XM5b  10    5    2 {D5 AVSS D5}           N1   AVSS
+    XDN3  10    5    1 {AVSS AVSS}            AVSS AVSS
 }
 # the pseudo-resistor pairs, nearest the array, in wells of their own
 set mid_pair  {XMR 0.42 1 {SUM MID FOL}  MID}
@@ -409,27 +495,28 @@ set input_row {
     XMC   2     0.15 1 {IN PIN}               CONN AVSS
     XMG   0.42  0.15 1 {PIN AVSS}             RST  AVSS
 }
-# reset and input connect drivers, drawn once at the outer end of channel A
-set shared_p {
-    XMIP  0.42  2    1 {RST AVDD}             RST_N AVDD
-    XMDP  0.42  4    1 {CONN AVDD}            RST  AVDD
-}
-set shared_n {
-    XMIN  0.42  0.15 1 {RST AVSS}             RST_N AVSS
-    XMDN  0.42  0.15 1 {CONN AVSS}            RST  AVSS
+# reset and input connect drivers, shared by both channels and drawn once on
+# the array's axis above the bus, left to right: name type w l nf {contact
+# nets} gate body
+set drivers {
+    XMDP  p 0.42  4    1 {CONN AVDD}          RST   AVDD
+    XMIP  p 0.42  2    1 {RST AVDD}           RST_N AVDD
+    XMIN  n 0.42  0.15 1 {RST AVSS}           RST_N AVSS
+    XMDN  n 0.42  0.15 1 {CONN AVSS}          RST   AVSS
 }
 
 set device_gap 2.2
 
 # metal3 tracks of each half, top to bottom; SUM lies between quiet nets
-set p_tracks {AVDD VBP CS D7 D8 X FP OUT CONN RST_N RST N1 N2 FOL MID VBPC SUM VREF}
-set n_tracks {VREF SUM MIDN VBNC FOL RST RST_N OUT X N1 N2 D5 D6 CONN PIN IN VBN AVSS}
+set p_tracks {AVDD VBP CS D7 D8 X FP OUT N1 N2 FOL MID VBPC SUM VREF}
+set n_tracks {VREF SUM MIDN VBNC FOL RST OUT X N1 N2 D5 D6 CONN PIN IN VBN AVSS}
 set track_pitch 1.0
 set row_p_edge 24.0
 set row_n_edge [expr {$row_p_edge - 3.0 - ([llength $p_tracks] + [llength $n_tracks]) * $track_pitch}]
 
-# shared nets on the bus under the array, top to bottom
-set bus_nets {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD}
+# shared nets on the bus under the array, top to bottom; RST_N runs only
+# under the drivers
+set bus_nets {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD RST_N}
 set bus_top -80.0
 set bus_pitch 2.0
 
@@ -453,6 +540,11 @@ proc bus_y {net} {
     return [expr {$bus_top - $k * $bus_pitch}]
 }
 
+# nets listed from the array outward, in drawing order on side s
+proc facing {s nets} {
+    return [expr {$s > 0 ? $nets : [lreverse $nets]}]
+}
+
 # one row of devices from cursor outward on side; returns the row's end
 proc device_row {type side s devices edge cursor} {
     global device_gap
@@ -460,14 +552,14 @@ proc device_row {type side s devices edge cursor} {
         set spread [contact_spread $l]
         set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
         set x [expr {$cursor + $s * $gx / 2.0}]
-        mos $type $type ${name}_$side $x $edge $w $l $nf $nets $gate $body $spread
+        mos $type $type ${name}_$side $x $edge $w $l $nf [facing $s $nets] $gate $body $spread $s
         set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
     }
     return $cursor
 }
 
 proc draw_channel {side} {
-    global terminals p_row n_row mid_pair midn_pair sum_switches input_row shared_p shared_n
+    global terminals p_row n_row mid_pair midn_pair sum_switches input_row
     global device_gap x_in
     global row_p_edge row_n_edge p_tracks n_tracks x_sum x_out bus_nets
 
@@ -479,23 +571,21 @@ proc draw_channel {side} {
     # pfet pseudo-resistor in its n-well on MID
     lassign $mid_pair name w l nets gate
     set yc [expr {$row_p_edge + 1.0}]
-    lassign [resistor_pair p p ${name}_$side [expr {$start + $s * 0.18}] $s $yc $w $l $nets $gate] \
-        dx0 dy0 dx1 dy1
+    lassign [resistor_pair p p ${name}_$side [expr {$start + $s * 0.18}] $s $yc $w $l \
+        [facing $s $nets] $gate] dx0 dy0 dx1 dy1
     set well(nw) [list [expr {$dx0 - 0.18}] [expr {$yc - 0.42}] [expr {$dx1 + 0.18}] [expr {$yc + 0.42}]]
     rect nwell {*}$well(nw)
 
     # pfet row
-    set p_list $p_row
-    if {$side eq "A"} {lappend p_list {*}$shared_p}
-    set p_end [device_row p $side $s $p_list $row_p_edge \
+    set p_end [device_row p $side $s $p_row $row_p_edge \
         [expr {$start + $s * ($dx1 - $dx0 + 0.36 + 2.0)}]]
 
     # nfet pseudo-resistor and the switches on SUM in the isolated p-well on
     # MIDN, inside a deep n-well with its n-well ring on VREF
     lassign $midn_pair name w l nets gate
     set yc [expr {$row_n_edge - 0.4 - $w / 2.0}]
-    lassign [resistor_pair n n ${name}_$side [expr {$start + $s * 0.4}] $s $yc $w $l $nets $gate] \
-        dx0 dy0 dx1 dy1
+    lassign [resistor_pair n n ${name}_$side [expr {$start + $s * 0.4}] $s $yc $w $l \
+        [facing $s $nets] $gate] dx0 dy0 dx1 dy1
     set hy0 [expr {$yc - $w / 2.0 - 0.4}]
     set cursor [expr {$start + $s * (0.4 + $dx1 - $dx0)}]
     foreach {name w l nf nets gate} $sum_switches {
@@ -503,7 +593,8 @@ proc draw_channel {side} {
         set reach_x [expr {$nf * ($l + 2 * $spread) / 2.0 + 0.145}]
         set cursor [expr {$cursor + $s * 0.6}]
         set xc [on_grid [expr {$cursor + $s * $reach_x}]]
-        bare_mos n n ${name}_$side $xc [expr {$row_n_edge - 0.4 - $w / 2.0}] $w $l $nf $nets $gate $spread
+        bare_mos n n ${name}_$side $xc [expr {$row_n_edge - 0.4 - $w / 2.0}] $w $l $nf \
+            [facing $s $nets] $gate $spread
         set cursor [expr {$cursor + $s * 2 * $reach_x}]
     }
     set hole_end [expr {$cursor + $s * 0.4}]
@@ -515,9 +606,7 @@ proc draw_channel {side} {
 
     # nfet row
     set cursor [expr {$cursor + $s * 5.0}]
-    set n_list [concat $input_row $n_row]
-    if {$side eq "A"} {lappend n_list {*}$shared_n}
-    set n_end [device_row n $side $s $n_list $row_n_edge $cursor]
+    set n_end [device_row n $side $s [concat $input_row $n_row] $row_n_edge $cursor]
     set outer [expr {$s > 0 ? max($p_end, $n_end) : min($p_end, $n_end)}]
 
     # jumpers between the halves: near the array for the preamp's own nodes,
@@ -526,7 +615,7 @@ proc draw_channel {side} {
     set jumper(OUT) [expr {$x_sum($side) + $s * 3.2}]
     set jumper(FOL) [expr {$x_sum($side) + $s * 4.4}]
     set k 0
-    foreach net {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD X N1 N2 RST_N} {
+    foreach net {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD X N1 N2} {
         set jumper($net) [expr {$outer + $s * (1.0 + $k * 1.2)}]
         incr k
     }
@@ -590,10 +679,43 @@ proc draw_channel {side} {
     port_label $mid_name m3 [expr {[tcl::mathfunc::min {*}$reach(p,MID)] - 0.25}] [track_y p MID]
     port_label $midn_name m3 [expr {[tcl::mathfunc::min {*}$reach(n,MIDN)] - 0.25}] [track_y n MIDN]
     port_label IN$side m3 [expr {[tcl::mathfunc::min {*}$reach(n,IN)] - 0.25}] [track_y n IN]
-    if {$side eq "A"} {
-        port_label RST_N m3 [expr {[tcl::mathfunc::min {*}$reach(p,RST_N)] - 0.25}] [track_y p RST_N]
-    }
     return [list [expr {$outer + $s * 18.0}] [array get well]]
+}
+
+# ============================================================================
+# Shared drivers
+# ============================================================================
+# The drivers sit centred on the array's axis between the array and the bus,
+# facing the bus, and every terminal drops in metal2 straight to its bus
+# track. Returns the span of the RST_N track.
+
+proc draw_drivers {} {
+    global drivers device_gap terminals bus_top
+    set total [expr {-$device_gap}]
+    foreach {name type w l nf nets gate body} $drivers {
+        set total [expr {$total + $nf * ($l + 2 * [contact_spread $l]) + 1.14 + $device_gap}]
+    }
+
+    set terminals {}
+    set cursor [expr {-$total / 2.0}]
+    foreach {name type w l nf nets gate body} $drivers {
+        set spread [contact_spread $l]
+        set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
+        set x [expr {$cursor + $gx / 2.0}]
+        set s [expr {$x < 0 ? -1 : 1}]
+        mos $type $type $name $x [expr {$bus_top + 1.0}] $w $l $nf $nets $gate $body $spread $s -1
+        set cursor [expr {$cursor + $gx + $device_gap}]
+    }
+
+    set reach {}
+    foreach t $terminals {
+        lassign $t half net x y
+        set yb [bus_y $net]
+        vwire m2 $x $y $yb 0.43
+        via2 $x $yb
+        if {$net eq "RST_N"} {lappend reach $x}
+    }
+    return [list [tcl::mathfunc::min {*}$reach] [tcl::mathfunc::max {*}$reach]]
 }
 
 # ============================================================================
@@ -603,6 +725,7 @@ proc draw_channel {side} {
 draw_array
 set extent(A) [draw_channel A]
 set extent(B) [draw_channel B]
+set rst_n_span [draw_drivers]
 
 # summing node and output buses beside the array
 foreach side {A B} {
@@ -615,7 +738,7 @@ foreach side {A B} {
 
 # dummy ring to AVSS
 foreach c {-6 6} {
-    set x [expr {$c * $pitch_x + 8.9}]
+    set x [expr {$c * $pitch_x + [unit_facing $c -4] * 8.9}]
     set y [expr {-4 * $pitch_y}]
     vwire m4 $x [bus_y AVSS] $y 0.6
     via3 $x [bus_y AVSS]
@@ -625,15 +748,19 @@ foreach c {-6 6} {
 set bus_left  [expr {[lindex $extent(A) 0] - 0.5}]
 set bus_right [expr {[lindex $extent(B) 0] + 0.5}]
 foreach net $bus_nets {
+    if {$net eq "RST_N"} continue
     set width [expr {[string match AV* $net] ? 1.2 : 0.6}]
     hwire m3 [bus_y $net] $bus_left $bus_right $width
 }
+lassign $rst_n_span x0 x1
+hwire m3 [bus_y RST_N] [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] 0.6
 
 # ports
 foreach net $bus_nets {
-    if {$net eq "RST" || $net eq "CONN"} continue
+    if {$net in {RST CONN RST_N}} continue
     port_label $net m3 [expr {$bus_left + 1.0}] [bus_y $net]
 }
+port_label RST_N m3 $x0 [bus_y RST_N]
 port_label OUTA m3 $x_out(A) 0
 port_label OUTB m3 $x_out(B) 0
 

@@ -112,11 +112,13 @@ The preamp pair is drawn by `layout/preamp_pair.tcl`, a Magic script that places
 
 ![Preamp pair layout](doc/preamp_pair_layout.png)
 
-The 66 capacitor units of both channels form one common-centroid array of 11 by 7 slots in a ring of dummies, and each channel's input and feedback units share the array's centroid. The two OTAs are mirrored about the array's vertical axis, with their input pairs on one line and every matched device interdigitated. The summing nodes run on metal 5 over the top plates, between quiet tracks. AVSS alone taps the substrate. The pair measures 622.8 by 172.3 um (107,000 um2, reported, not bound).
+The 66 capacitor units of both channels form one array of 11 by 7 slots in a ring of dummies. Each active row holds the units of one channel. Counting rows upward from the centre row, channel A takes rows -3, 1 and 2 and channel B rows -2, -1 and 3, the middle unit of each row is a feedback unit, and the centre row is dummies. The input and feedback units of each channel therefore share the array's centroid. The plates are mirrored about the array's vertical axis, so a half turn about the centre maps every active unit and strap of one channel onto its counterpart in the other. Each row is strapped from its own channel's side, in metal 2 under the bottom plates and metal 5 over the top plates, so no strap of one channel passes under or over a unit of the other.
+
+Everything outside the array is mirrored about its vertical axis. The reset and input-connect drivers are drawn once on that axis between the array and the bus, and both channels take RST and CONN from the bus. The two OTAs have their input pairs on one line. Matched devices stand in ABBA rows of separate devices, each in its own guard ring, with a dummy of the same size at either end of each group whose terminals are all on its supply. AVSS alone taps the substrate. The pair measures 678.6 by 174.0 um (118,100 um2, reported, not bound).
 
 ## 5 Verification
 
-Every row of the specification has a bench in `benches/`, a plain ngspice deck. Two configurations are signed off: `signoff/powder_lag.toml` (kind models) for the whole front end and `signoff/preamp_pair.toml` (kind analog) for the drawn pair alone, with its DRC, LVS and gain. The sign-off tool runs the benches at the four corners (tt at 1.80 V and 27 C, ss at 1.62 V and 0 C and 70 C, ff at 1.98 V and 70 C) and with 30 fixed-seed mismatch samples where matching matters. Figures that need more than one ngspice measure are computed by `tools/measure.py` from the tables the decks write, and `tests/test_measure.py` checks every such figure against known answers.
+Every row of the specification has a bench in `benches/`, a plain ngspice deck. Two configurations are signed off: `signoff/powder_lag.toml` (kind models) for the whole front end and `signoff/preamp_pair.toml` (kind analog) for the drawn pair alone, with its DRC, LVS and gain. The sign-off tool runs the benches at the four corners (tt at 1.80 V and 27 C, ss at 1.62 V and 0 C and 70 C, ff at 1.98 V and 70 C) and with 30 fixed-seed mismatch samples where matching matters. Figures that need more than one ngspice measure are computed by `tools/measure.py` from the tables the decks write, and `tests/test_measure.py` checks every such figure against known answers. `tests/test_layout.py` reads the drawn GDS with KLayout through `tools/layout_check.py`. It checks that the input and feedback units of both channels share one centroid within 0.05 um and that every junction in `spice/preamp_wells.spice` has the area and perimeter of the well drawn on its net within 0.01, and that each check fails on a planted copy (two input units swapped in the layout script, a wrong area in the junction netlist).
 
 | Bench | Rows | Stimulus |
 |---|---|---|
