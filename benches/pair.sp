@@ -51,6 +51,8 @@ let gain_db = gain_a_db
 print gain_db
 let gain_db = gain_b_db
 print gain_db
+let gain_match_db = gain_a_db - gain_b_db
+print gain_match_db
 shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end
