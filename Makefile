@@ -90,10 +90,8 @@ test:
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	echo "---- simulation time ----"; \
-	for folder in build/signoff/preamp_pair build/signoff/powder_lag; do \
-	    python3 tools/bench_cpu.py $$folder || { [ $$status -ne 0 ] || status=1; }; \
-	done; \
-	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	python3 tools/bench_cpu.py build/signoff/preamp_pair build/signoff/powder_lag \
+	    --wall $$(( $$(date +%s) - start )) || { [ $$status -ne 0 ] || status=1; }; \
 	exit $$status
 
 clean:

@@ -240,9 +240,9 @@ def main(argv):
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wall_s = {time.monotonic() - start:.0f}")
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
     return 0
 
 

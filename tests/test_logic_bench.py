@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
+import resource
 import shutil
 import subprocess
 
 import pytest
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "logic", "run_logic.sh")
+TIMES = os.path.join(os.path.dirname(__file__), "..", "tools", "bench_cpu.py")
 
 STUB_LOOP = "module pcc_loop; endmodule\n"
 STUB_MODEL = "module front_end_model; endmodule\n"
@@ -39,6 +42,8 @@ def tree(root, loop_bench, reset_test, model=STUB_MODEL):
         with open(os.path.join(root, path), "w") as handle:
             handle.write(text)
     shutil.copy(SCRIPT, os.path.join(root, "tests", "logic", "run_logic.sh"))
+    os.makedirs(os.path.join(root, "tools"), exist_ok=True)
+    shutil.copy(TIMES, os.path.join(root, "tools", "bench_cpu.py"))
     return root
 
 
@@ -58,7 +63,22 @@ GOOD_RESET = bench("reset_test", '    $display("unknown_outputs = 12");')
 def test_figures_pass_through(tmp_path):
     result = run(tree(tmp_path, GOOD_BENCH, GOOD_RESET), str(tmp_path / "work"))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["failures = 3", "unknown_outputs = 12"]
+    lines = result.stdout.splitlines()
+    assert lines[:2] == ["failures = 3", "unknown_outputs = 12"]
+    assert len(lines) == 3 and re.fullmatch(r"cpu_s = \d+\.\d\d", lines[2])
+
+
+def test_cpu_time_counts_the_simulator(tmp_path):
+    busy = bench("loop_bench", "    integer count = 0;\n    repeat (20000000) count = count + 1;\n"
+                               '    $display("failures = %0d", count - 20000000);')
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = run(tree(tmp_path, busy, GOOD_RESET), str(tmp_path / "work"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert result.returncode == 0, result.stderr
+    spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    printed = float(result.stdout.splitlines()[-1].split("=")[1])
+    assert spent > 1.0
+    assert printed == pytest.approx(spent, rel=0.2)
 
 
 @pytest.mark.parametrize("body", [

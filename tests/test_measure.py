@@ -499,13 +499,20 @@ def run_folder(root, bench, corner, cpus, wall):
 def test_bench_cpu_sums_each_bench(tmp_path):
     run_folder(tmp_path, "offset", "tt", [20.5], 22.0)
     run_folder(tmp_path, "offset", "ss_cold", [30.0], 31.0)
-    run_folder(tmp_path, "lock", "tt", [100.0, 50.0], 160.0)
+    run_folder(tmp_path, "lock", "tt", [150.0], 160.0)
     run_folder(tmp_path, "gain", "tt", [], 4.0)
     rows = {row[0]: row for row in bench_cpu.table(bench_cpu.run_times(str(tmp_path)))}
     assert rows["offset"][1:] == (2, pytest.approx(50.5), pytest.approx(30.0), pytest.approx(53.0), pytest.approx(31.0))
     assert rows["lock"][2] == pytest.approx(150.0)
     assert rows["gain"][2] is None and rows["gain"][4] == pytest.approx(4.0)
     assert [row[0] for row in bench_cpu.table(bench_cpu.run_times(str(tmp_path)))][:2] == ["lock", "offset"]
+
+
+def test_bench_cpu_refuses_a_time_printed_twice(tmp_path):
+    # ngspice's time is cumulative, so a second line would count it twice
+    run_folder(tmp_path, "lock", "tt", [100.0, 150.0], 160.0)
+    with pytest.raises(bench_cpu.TableError, match="printed 2 times"):
+        bench_cpu.run_times(str(tmp_path))
 
 
 def test_bench_cpu_without_runs_fails(tmp_path):

@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # run_logic.sh                 loop bench and reset test in Icarus
 # ----------------------------------------------------------------------------
-# Run from the project's root. Only the two figures go to stdout, and every
-# log stays in the work folder.
+# Run from the project's root. Only the two figures and the CPU time go to
+# stdout, and every log stays in the work folder.
 
 set -u
 
@@ -70,3 +70,12 @@ run() {
 
 run loop_bench failures "$bench" "$random" "$model" "$loop"
 run reset_test unknown_outputs "$reset" "$loop"
+
+# ----------------------------------------------------------------------------
+# CPU time of the shell and of every process it waited for
+# ----------------------------------------------------------------------------
+# times writes to a file because in a pipe or a command substitution it
+# would run in a subshell, whose counts start from zero.
+
+times >"$work/times.log"
+python3 tools/bench_cpu.py --times "$work/times.log" || fail "no CPU time from $work/times.log"
