@@ -15,10 +15,27 @@ include layout/layout.mk
 # ----------------------------------------------------------------------------
 # Demo: whole circuit in test mode at tt, PDEL = +10
 # ----------------------------------------------------------------------------
+# The demo deck is no sign-off bench, so it runs from a configuration written
+# into build/ that adds it to the sign-off one. signoff sim prints nothing
+# until its run ends, so the progress lines are read from the run's log.
 
-demo: build/pcc_cosim.so
-	signoff sim $(SIGNOFF_CONFIG) lock --corner tt
-	python3 tools/measure.py trace build/signoff/powder_lag.sim.lock/spec/lock/tt/lock.txt --supply 1.8 --step 0.5e-3
+DEMO_CONFIG := build/demo.toml
+DEMO_RUN    := build/demo
+DEMO_TABLE  := $(DEMO_RUN)/spec/demo/tt/demo.txt
+
+demo: build/pcc_cosim.so build/gds/preamp_pair.gds
+	@echo "demo: test mode at tt on the extracted pair, 397 Hz, PDEL = +10, G = 1"
+	@echo "demo: 10 ms of simulated time take about 6 minutes on one core"
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' '' '[[bench]]' 'name = "demo"' 'deck = "benches/demo.sp"' \
+	    'post = "python3 tools/measure.py lock $$SIGNOFF_DIR/demo.txt --supply $$SIGNOFF_DVDD --target 10 --window 1e-3"' \
+	    > $(DEMO_CONFIG)
+	@rm -rf $(DEMO_RUN); \
+	signoff sim $(DEMO_CONFIG) demo --corner tt --out $(DEMO_RUN) > build/demo.log 2>&1 & pid=$$!; \
+	tail -n +1 -F --pid=$$pid $(DEMO_RUN)/spec/demo/tt/run.log 2>/dev/null | grep --line-buffered '^demo:'; \
+	status=0; wait $$pid || status=$$?; \
+	cat build/demo.log; exit $$status
+	@echo "demo: code every 0.5 ms"
+	@python3 tools/measure.py trace $(DEMO_TABLE) --supply 1.8 --step 0.5e-3
 
 # ----------------------------------------------------------------------------
 # Datasheet curves, committed in doc/
