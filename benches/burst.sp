@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
-tran 1u 83.4m 0 5u
+tran 1u 83.4m 0 10u
 wrdata burst.txt v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
