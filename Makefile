@@ -23,9 +23,10 @@ DEMO_CONFIG := build/demo.toml
 DEMO_RUN    := build/demo
 DEMO_TABLE  := $(DEMO_RUN)/spec/demo/tt/demo.txt
 
-demo: build/pcc_cosim.so build/gds/preamp_pair.gds
+demo:
 	@echo "demo: test mode at tt on the extracted pair, 397 Hz, PDEL = +10, G = 1"
-	@echo "demo: 10 ms of simulated time take about 6 minutes on one core"
+	@echo "demo: about 10 minutes on a fresh clone, the builds included, then the code every millisecond"
+	@$(MAKE) --no-print-directory build/pcc_cosim.so build/gds/preamp_pair.gds
 	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' '' '[[bench]]' 'name = "demo"' 'deck = "benches/demo.sp"' \
 	    'post = "python3 tools/measure.py lock $$SIGNOFF_DIR/demo.txt --supply $$SIGNOFF_DVDD --target 10 --window 1e-3"' \
 	    > $(DEMO_CONFIG)

@@ -147,9 +147,13 @@ The crossed corners that the specification's ranges allow (ff at 1.62 V and 70 C
 The project needs the `signoff` command, the sign-off tool of this workplace, together with ngspice 45, Verilator, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make demo    # whole circuit in test mode at tt, PDEL = +10, printing the code as it settles
-make test    # builds the loop library and the pair's GDS, runs the measurement tests and signoff run on both configurations, prints signoff/pending
+make demo    # builds what it needs, then 10 ms of the whole circuit in test mode at tt, printing the code as it settles
+make test    # builds the loop library and the pair's GDS, runs the measurement tests and signoff run on both configurations, prints signoff/pending and the time of every bench
 ```
+
+`make demo` runs `benches/demo.sp`, the lock bench cut to 10 ms, at tt on the extracted pair (test mode, 397 Hz through 10 kOhm, PDEL = +10, G = 1). It prints the code every millisecond while it runs, then the code every 0.5 ms and the mean code of the last millisecond. On fresh clones of commits 04d9623 and a077d8a it took 10 min 20 s and 9 min 40 s, the builds included, and the code first read 10 at 8.1 ms and averaged 10.02 over the last millisecond.
+
+`make test` ends with a table of the CPU and wall time of every bench, summed over its corners, samples and planted faults. The command benches (model, logic and flow) count the processes they wait for, such as Icarus, ngspice, Yosys and OpenROAD. The last lines give the CPU of all benches against the CI budget of 180 minutes and the wall time of `make test` against 28 minutes on 8 cores. A run whose log holds no CPU time is shown as missing and fails `make test`.
 
 `make plots` redraws the curves in `doc/` and needs matplotlib, which CI does not install. `make layout-png` redraws the layout picture, and `make crossed` runs the crossed corners. `make tester` runs the tester's two-sided skew read on the model with known skews, and `make records` the code transfer and tracking records. Their results are in `doc/datasheet.rst`.
 
