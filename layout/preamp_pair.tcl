@@ -246,6 +246,156 @@ proc isolated_pwell {half hx0 hy0 hx1 hy1 s} {
     return [list [expr {$hx0 - 1.1}] [expr {$hy0 - 1.1}] [expr {$hx1 + 1.1}] [expr {$hy1 + 1.1}]]
 }
 
+# Pseudo-resistor strip: one n-diffusion 0.42 um wide crossed by the gates
+# of the pair, the fast-start switch and its dummies, so that SUM and FOL
+# each sit on two short shared diffusions with one contact each. The ends
+# carry a butted p-tap with the MIDN contact. Gate contacts alternate above
+# (dummies) and below (switch) the strip, the pair's at the outer ends, and
+# the metal pads of SUM and FOL sit on their own diffusions while those of
+# RST and RSTB are carried out over the long gates. Returns the outline to
+# be held by the p-well.
+proc strip_tab {x y up {neck 0.15}} {
+    # gate contact on a poly tab, its licon 0.22 um clear of the diffusion,
+    # joined to the gate by a neck as wide as the gate
+    set yc [expr {$y + $up * 0.52}]
+    rect poly [expr {$x - $neck / 2.0}] [expr {$y + $up * 0.2}] [expr {$x + $neck / 2.0}] $yc
+    rect poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
+    square pc $x $yc 0.17
+    rect li [expr {$x - 0.165}] [expr {$yc - 0.165}] [expr {$x + 0.165}] [expr {$yc + 0.165}]
+    return $yc
+}
+
+# li over a diffusion or tap contact, 0.08 um past it towards +x and +y
+proc contact_li {x0 x1 y} {
+    rect li [expr {min($x0, $x1) - 0.165}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.165}] [expr {$y + 0.165}]
+}
+
+proc strip_pad {half net x y} {
+    global terminals
+    square mcon $x $y 0.17
+    via1 $x $y
+    lappend terminals [list $half $net $x $y]
+}
+
+proc pseudo_strip {half x_start s yc gates nets} {
+    set w 0.42
+    set contact_seg 0.28
+    set end_seg 0.31
+    set tap_len 0.4
+    proc ux {u} "return \[expr {$x_start + $s * \$u}\]"
+
+    # segment layout along u, from the array outward
+    set u 0.0
+    set gate_spans {}
+    set contacts {}
+    set n [expr {[llength $gates] / 3}]
+    set u_tap0 $u
+    set u [expr {$u + $tap_len}]
+    lappend contacts [list [lindex $nets 0] [expr {$u + 0.06 + 0.085}]]
+    set u [expr {$u + $end_seg}]
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lrange $gates [expr {3 * $k}] [expr {3 * $k + 2}]] name l gate
+        lappend gate_spans [list $name $gate $u [expr {$u + $l}]]
+        set u [expr {$u + $l}]
+        if {$k < $n - 1} {
+            lappend contacts [list [lindex $nets [expr {$k + 1}]] [expr {$u + 0.055 + 0.085}]]
+            set u [expr {$u + $contact_seg}]
+        }
+    }
+    lappend contacts [list [lindex $nets end] [expr {$u + 0.055 + 0.085}]]
+    set u_diff1 [expr {$u + $end_seg}]
+    set u_end [expr {$u_diff1 + $tap_len}]
+
+    # diffusion and butted taps
+    rect ndiff [ux $tap_len] [expr {$yc - $w / 2.0}] [ux $u_diff1] [expr {$yc + $w / 2.0}]
+    foreach {t0 t1} [list 0.0 $tap_len $u_diff1 $u_end] {
+        rect psd [ux $t0] [expr {$yc - $w / 2.0}] [ux $t1] [expr {$yc + $w / 2.0}]
+        square psc [ux [expr {($t0 + $t1) / 2.0}]] $yc 0.17
+    }
+
+    # gates, each 0.13 um past the diffusion
+    foreach g $gate_spans {
+        lassign $g name gate g0 g1
+        rect poly [ux $g0] [expr {$yc - $w / 2.0 - 0.13}] [ux $g1] [expr {$yc + $w / 2.0 + 0.13}]
+    }
+
+    # diffusion contacts
+    foreach c $contacts {
+        lassign $c net uc
+        square ndc [ux $uc] $yc 0.17
+    }
+
+    # MIDN at both ends: tap, end contact and the long gate's tab joined in li
+    set first [lindex $gate_spans 0]
+    set last [lindex $gate_spans end]
+    foreach {t_mid c_u g_u} [list [expr {$tap_len / 2.0}] [lindex $contacts 0 1] [expr {[lindex $first 2] + 0.5}] \
+                                  [expr {($u_diff1 + $u_end) / 2.0}] [lindex $contacts end 1] [expr {[lindex $last 3] - 0.5}]] {
+        set y_tab [strip_tab [ux $g_u] $yc 1 0.27]
+        contact_li [ux $t_mid] [ux $c_u] $yc
+        rect li [ux [expr {$c_u - 0.085}]] $yc [ux [expr {$c_u + 0.085}]] [expr {$y_tab + 0.085}]
+        rect li [ux [expr {$c_u - 0.085}]] [expr {$y_tab - 0.085}] [ux $g_u] [expr {$y_tab + 0.085}]
+        strip_pad $half MIDN [on_grid [ux $c_u]] $yc
+    }
+
+    # SUM and FOL: the two contacts of each net joined in li over the dummy
+    set inner [lrange $contacts 1 end-1]
+    set inner_nets {}
+    foreach c $inner {
+        lassign $c net uc
+        if {$net ni $inner_nets} {lappend inner_nets $net}
+        lappend spots($net) $uc
+    }
+    foreach net $inner_nets {
+        set ua [tcl::mathfunc::min {*}$spots($net)]
+        set ub [tcl::mathfunc::max {*}$spots($net)]
+        contact_li [ux $ua] [ux $ub] $yc
+        strip_pad $half $net [on_grid [ux [expr {($ua + $ub) / 2.0}]]] $yc
+    }
+
+    # short gates: dummies' tabs above, the switch's below
+    set dummy_tabs {}
+    foreach g [lrange $gate_spans 1 end-1] {
+        lassign $g name gate g0 g1
+        set up [expr {$gate eq "RST" ? -1 : 1}]
+        set x_tab [ux [expr {($g0 + $g1) / 2.0}]]
+        set y_tab [strip_tab $x_tab $yc $up [expr {$g1 - $g0}]]
+        if {$gate eq "RST"} {
+            set rst_tab [list $x_tab $y_tab]
+        } else {
+            lappend dummy_tabs [list $x_tab $y_tab]
+        }
+    }
+
+    # RSTB: tabs joined in li, carried out in metal1 over the outer long gate
+    lassign [lindex $dummy_tabs 0] xa y_b
+    lassign [lindex $dummy_tabs end] xb -
+    rect li [expr {min($xa, $xb) - 0.085}] [expr {$y_b - 0.085}] [expr {max($xa, $xb) + 0.085}] [expr {$y_b + 0.085}]
+    square mcon $xb $y_b 0.17
+    set x_rstb [on_grid [ux [expr {[lindex $last 2] + 2.0}]]]
+    hwire m1 $y_b [expr {min($xb, $x_rstb) - 0.2}] [expr {max($xb, $x_rstb) + 0.2}] 0.29
+    via1 $x_rstb $y_b
+    global terminals
+    lappend terminals [list $half RSTB $x_rstb $y_b]
+
+    # RST: carried out the other way, over the inner long gate
+    lassign $rst_tab xr y_r
+    square mcon $xr $y_r 0.17
+    set x_rst [on_grid [ux [expr {[lindex $first 3] - 2.0}]]]
+    hwire m1 $y_r [expr {min($xr, $x_rst) - 0.2}] [expr {max($xr, $x_rst) + 0.2}] 0.29
+    via1 $x_rst $y_r
+    lappend terminals [list $half RST $x_rst $y_r]
+
+    # a well tap under the middle, within 15 um of every diffusion
+    set x_mid [ux [lindex $inner 0 1]]
+    set y_tap [expr {$yc - 1.25}]
+    square psd $x_mid $y_tap 0.42
+    square psc $x_mid $y_tap 0.17
+    contact_li $x_mid $x_mid $y_tap
+
+    return [list [expr {min($x_start, [ux $u_end])}] [expr {$yc - 1.7}] \
+                 [expr {max($x_start, [ux $u_end])}] [expr {$yc + 0.9}]]
+}
+
 # ============================================================================
 # MIM capacitor array
 # ============================================================================
@@ -449,8 +599,6 @@ set p_row {
     XM2b  10    1    2 {N2 CS N2}             VREF CS
     XM1b  10    1    2 {N1 CS N1}             SUM  CS
     XDP2  10    1    1 {AVDD AVDD}            AVDD AVDD
-    XMFPC 6.26  1    1 {OUT FP}               VBPC AVDD
-    XMFP  6.26  8    1 {FP AVDD}              VBP  AVDD
     XDP3  10.42 1    1 {AVDD AVDD}            AVDD AVDD
     XM7Ca 10.42 1    3 {X D7 X D7}            VBPC AVDD
     XM8Ca 10.42 1    3 {OUT D8 OUT D8}        VBPC AVDD
@@ -464,9 +612,15 @@ set p_row {
     XM7b  12.5  4    1 {D7 AVDD}              X    AVDD
     XDP6  12.5  4    1 {AVDD AVDD}            AVDD AVDD
     XMT   10.42 8    6 {CS AVDD CS AVDD CS AVDD CS} VBP AVDD
+    XDP7  4     16   1 {AVDD AVDD}            AVDD AVDD
+    XML3  4     16   1 {M3 AVDD}              LD   AVDD
+    XML4  4     16   1 {M4 AVDD}              LD   AVDD
+    XDP8  4     16   1 {AVDD AVDD}            AVDD AVDD
+    XML3C 8     1    1 {LD M3}                LD   AVDD
+    XML4C 8     1    1 {LP M4}                LD   AVDD
 }
 set n_row {
-    XMF   4     12.5 1 {OUT FOL}              OUT  AVSS
+    XMF   4     12.5 1 {VCMP FOL}             LP   AVSS
     XMFS  8.1   8    1 {FOL AVSS}             VBN  AVSS
     XM5C  10    1    1 {X D5}                 VBNC AVSS
     XM6C  10    1    1 {OUT D6}               VBNC AVSS
@@ -481,14 +635,31 @@ set n_row {
     XM6b  10    5    2 {D6 AVSS D6}           N2   AVSS
     XM5b  10    5    2 {D5 AVSS D5}           N1   AVSS
     XDN3  10    5    1 {AVSS AVSS}            AVSS AVSS
+    XDN4  4     16   1 {AVSS AVSS}            AVSS AVSS
+    XML1  4     16   1 {M1 LT}                OUT  AVSS
+    XML2  4     16   1 {M2 LT}                LP   AVSS
+    XDN5  4     16   1 {AVSS AVSS}            AVSS AVSS
+    XML1C 4     1    1 {LD M1}                OUT  AVSS
+    XML2C 4     1    1 {LP M2}                LP   AVSS
+    XMLT1 0.42  16   1 {LT LT1}               VBN  AVSS
+    XMLT2 0.42  16   1 {LT1 LT2}              VBN  AVSS
+    XMLT3 0.42  16   1 {LT2 LT3}              VBN  AVSS
+    XMLT4 0.42  16   1 {LT3 AVSS}             VBN  AVSS
+    XMLS  0.42  2    1 {LP OUT}               RST  AVSS
 }
-# the pseudo-resistor pairs, nearest the array, in wells of their own
-set mid_pair  {XMR 0.42 1 {SUM MID FOL}  MID}
-set midn_pair {XMN 1    4 {SUM MIDN FOL} MIDN}
-# switches on SUM, in the same p-well: name w l nf {contact nets} gate
-set sum_switches {
-    XMSW  0.42  0.15 1 {SUM FOL}              RST
+# low-pass capacitor of each channel, a row of its own under the n row:
+# name w l nf count
+set lp_capacitor {XMLC 20 10 4 6}
+# the pseudo-resistor strip, nearest the array, in an isolated p-well:
+# gates from the array outward as name l gate, with the diffusion net before
+# each gate and after the last
+set strip_gates {
+    XMN1  18    MIDN
+    XMSD  0.15  RSTB
+    XMSW  0.3   RST
+    XMN2  18    MIDN
 }
+set strip_nets {MIDN SUM SUM FOL MIDN}
 # input switch and clamp of each channel, between the pin IN and the
 # preamp input PIN on the input capacitors
 set input_row {
@@ -503,20 +674,22 @@ set drivers {
     XMIP  p 0.42  2    1 {RST AVDD}           RST_N AVDD
     XMIN  n 0.42  0.15 1 {RST AVSS}           RST_N AVSS
     XMDN  n 0.42  0.15 1 {CONN AVSS}          RST   AVSS
+    XMBN  n 0.42  0.15 1 {RSTB AVSS}          RST   AVSS
+    XMBP  p 0.42  0.15 1 {RSTB AVDD}          RST   AVDD
 }
 
 set device_gap 2.2
 
 # metal3 tracks of each half, top to bottom; SUM lies between quiet nets
-set p_tracks {AVDD VBP CS D7 D8 X FP OUT N1 N2 FOL MID VBPC SUM VREF}
-set n_tracks {VREF SUM MIDN VBNC FOL RST OUT X N1 N2 D5 D6 CONN PIN IN VBN AVSS}
+set p_tracks {AVDD VBP CS D7 D8 X OUT N1 N2 LD M3 M4 LP VBPC SUM VREF}
+set n_tracks {VREF SUM MIDN VBNC FOL OUT X N1 N2 D5 D6 VCMP LP LD M1 M2 LT LT1 LT2 LT3 RSTB RST CONN PIN IN VBN AVSS}
 set track_pitch 1.0
 set row_p_edge 24.0
 set row_n_edge [expr {$row_p_edge - 3.0 - ([llength $p_tracks] + [llength $n_tracks]) * $track_pitch}]
 
 # shared nets on the bus under the array, top to bottom; RST_N runs only
 # under the drivers
-set bus_nets {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD RST_N}
+set bus_nets {VREF VCMP VBNC VBN VBPC VBP CONN RST RSTB AVSS AVDD RST_N}
 set bus_top -80.0
 set bus_pitch 2.0
 
@@ -559,50 +732,27 @@ proc device_row {type side s devices edge cursor} {
 }
 
 proc draw_channel {side} {
-    global terminals p_row n_row mid_pair midn_pair sum_switches input_row
+    global terminals p_row n_row strip_gates strip_nets input_row lp_capacitor
     global device_gap x_in
-    global row_p_edge row_n_edge p_tracks n_tracks x_sum x_out bus_nets
+    global row_p_edge row_n_edge p_tracks n_tracks x_sum x_out bus_nets bus_top
 
     # side is A (left of the array) or B (right)
     set s [expr {$side eq "A" ? -1 : 1}]
     set terminals {}
     set start [expr {$x_sum($side) + $s * 6.0}]
 
-    # pfet pseudo-resistor in its n-well on MID
-    lassign $mid_pair name w l nets gate
-    set yc [expr {$row_p_edge + 1.0}]
-    lassign [resistor_pair p p ${name}_$side [expr {$start + $s * 0.18}] $s $yc $w $l \
-        [facing $s $nets] $gate] dx0 dy0 dx1 dy1
-    set well(nw) [list [expr {$dx0 - 0.18}] [expr {$yc - 0.42}] [expr {$dx1 + 0.18}] [expr {$yc + 0.42}]]
-    rect nwell {*}$well(nw)
-
     # pfet row
-    set p_end [device_row p $side $s $p_row $row_p_edge \
-        [expr {$start + $s * ($dx1 - $dx0 + 0.36 + 2.0)}]]
+    set p_end [device_row p $side $s $p_row $row_p_edge [expr {$start + $s * 2.0}]]
 
-    # nfet pseudo-resistor and the switches on SUM in the isolated p-well on
-    # MIDN, inside a deep n-well with its n-well ring on VREF
-    lassign $midn_pair name w l nets gate
-    set yc [expr {$row_n_edge - 0.4 - $w / 2.0}]
-    lassign [resistor_pair n n ${name}_$side [expr {$start + $s * 0.4}] $s $yc $w $l \
-        [facing $s $nets] $gate] dx0 dy0 dx1 dy1
-    set hy0 [expr {$yc - $w / 2.0 - 0.4}]
-    set cursor [expr {$start + $s * (0.4 + $dx1 - $dx0)}]
-    foreach {name w l nf nets gate} $sum_switches {
-        set spread [contact_spread $l]
-        set reach_x [expr {$nf * ($l + 2 * $spread) / 2.0 + 0.145}]
-        set cursor [expr {$cursor + $s * 0.6}]
-        set xc [on_grid [expr {$cursor + $s * $reach_x}]]
-        bare_mos n n ${name}_$side $xc [expr {$row_n_edge - 0.4 - $w / 2.0}] $w $l $nf \
-            [facing $s $nets] $gate $spread
-        set cursor [expr {$cursor + $s * 2 * $reach_x}]
-    }
-    set hole_end [expr {$cursor + $s * 0.4}]
-    set hx0 [on_grid [expr {min($start, $hole_end)}]]
-    set hx1 [on_grid [expr {max($start, $hole_end)}]]
-    set well(pw) [list $hx0 [on_grid $hy0] $hx1 $row_n_edge]
+    # pseudo-resistor strip in the isolated p-well on MIDN, inside a deep
+    # n-well with its n-well ring on VREF
+    set yc [expr {$row_n_edge - 1.4}]
+    lassign [pseudo_strip n [expr {$start + $s * 0.4}] $s $yc $strip_gates $strip_nets] hx0 hy0 hx1 hy1
+    set hx0 [on_grid [expr {$hx0 - 0.4}]]
+    set hx1 [on_grid [expr {$hx1 + 0.4}]]
+    set well(pw) [list $hx0 [on_grid $hy0] $hx1 [on_grid $hy1]]
     set well(dnw) [isolated_pwell n {*}$well(pw) [expr {-$s}]]
-    set cursor $hole_end
+    set cursor [expr {$s > 0 ? $hx1 : $hx0}]
 
     # nfet row
     set cursor [expr {$cursor + $s * 5.0}]
@@ -615,7 +765,7 @@ proc draw_channel {side} {
     set jumper(OUT) [expr {$x_sum($side) + $s * 3.2}]
     set jumper(FOL) [expr {$x_sum($side) + $s * 4.4}]
     set k 0
-    foreach net {VREF VBNC VBN VBPC VBP CONN RST AVSS AVDD X N1 N2} {
+    foreach net {VREF VCMP VBNC VBN VBPC VBP CONN RST RSTB AVSS AVDD X N1 N2 LD LP} {
         set jumper($net) [expr {$outer + $s * (1.0 + $k * 1.2)}]
         incr k
     }
@@ -650,6 +800,40 @@ proc draw_channel {side} {
         }
     }
 
+    # low-pass capacitor row over the bus, terminals facing the bus: the
+    # sources, drains and rings drop to AVSS on the bus, the gates join on a
+    # metal3 line of their own that climbs in metal4 to the LP track
+    set terminals {}
+    lassign $lp_capacitor name w l nf count
+    set spread 0.145
+    set gx [expr {$nf * ($l + 2 * $spread) + 1.14}]
+    set cursor [expr {$start + $s * 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set nets [lrepeat [expr {$nf + 1}] AVSS]
+        mos n n ${name}${k}_$side [expr {$cursor + $s * $gx / 2.0}] [expr {$bus_top + 6.0}] \
+            $w $l $nf $nets LP AVSS $spread $s -1
+        set cursor [expr {$cursor + $s * ($gx + $device_gap)}]
+    }
+    set y_lp [expr {$bus_top + 2.5}]
+    set lp_xs {}
+    foreach t $terminals {
+        lassign $t half net x y
+        if {$net eq "LP"} {
+            vwire m2 $x $y $y_lp 0.43
+            via2 $x $y_lp
+            lappend lp_xs $x
+        } else {
+            vwire m2 $x $y [bus_y $net] 0.43
+            via2 $x [bus_y $net]
+        }
+    }
+    hwire m3 $y_lp [expr {[tcl::mathfunc::min {*}$lp_xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$lp_xs] + 0.3}] 0.52
+    set x_lp [lindex $lp_xs 0]
+    via3 $x_lp $y_lp
+    via3 $x_lp [track_y n LP]
+    vwire m4 $x_lp $y_lp [track_y n LP] 0.6
+    lappend reach(n,LP) $x_lp
+
     # connections to the array: summing node up to metal5, output on metal3
     lappend reach(p,SUM) $x_sum($side)
     via3 $x_sum($side) [track_y p SUM]
@@ -672,11 +856,8 @@ proc draw_channel {side} {
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.52
     }
 
-    # well ports
-    set mid_name [expr {$side eq "A" ? "NWA" : "NWB"}]
+    # well port, its label just past the track's first via
     set midn_name [expr {$side eq "A" ? "PWA" : "PWB"}]
-    # labels just past the track's first via
-    port_label $mid_name m3 [expr {[tcl::mathfunc::min {*}$reach(p,MID)] - 0.25}] [track_y p MID]
     port_label $midn_name m3 [expr {[tcl::mathfunc::min {*}$reach(n,MIDN)] - 0.25}] [track_y n MIDN]
     port_label IN$side m3 [expr {[tcl::mathfunc::min {*}$reach(n,IN)] - 0.25}] [track_y n IN]
     return [list [expr {$outer + $s * 18.0}] [array get well]]
@@ -757,7 +938,7 @@ hwire m3 [bus_y RST_N] [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] 0.6
 
 # ports
 foreach net $bus_nets {
-    if {$net in {RST CONN RST_N}} continue
+    if {$net in {RST RSTB CONN RST_N}} continue
     port_label $net m3 [expr {$bus_left + 1.0}] [bus_y $net]
 }
 port_label RST_N m3 $x0 [bus_y RST_N]

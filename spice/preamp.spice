@@ -119,10 +119,8 @@ XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.1050 ad=0
 * A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used.
 * L = 0.3 gives it twice the channel charge of its dummy.
 XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  as=0.1050 ad=0.1050 ps=0.50   pd=0.50
-* charge dummies, driven in antiphase
-* The one on SUM takes back the charge that the switch leaves on SUM at
-* release. Its twin on FOL gives FOL the same junctions as SUM.
+* charge dummy, driven in antiphase
+* It takes back the charge that the switch leaves on SUM at release.
 XMSD   SUM  RSTB SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1050 ad=0.1050 ps=0.50   pd=0.50
-XMSE   FOL  RSTB FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1050 ad=0.1050 ps=0.50   pd=0.50
 
 .ends preamp

@@ -12,12 +12,12 @@
 .subckt preamp_wells AVSS VREF PWA PWB
 
 * pseudo-resistor p-wells to their deep n-wells on VREF, kit model pw2dn
-XJPWA  PWA  VREF junction_pw  area=22.64 perim=28.76
-XJPWB  PWB  VREF junction_pw  area=22.64 perim=28.76
+XJPWA  PWA  VREF junction_pw  area=102.73 perim=84.22
+XJPWB  PWB  VREF junction_pw  area=102.73 perim=84.22
 
 * deep n-wells to substrate, one a channel, kit model ps2dn
-XJDNWA AVSS VREF junction_dnw area=59.12 perim=37.56
-XJDNWB AVSS VREF junction_dnw area=59.12 perim=37.56
+XJDNWA AVSS VREF junction_dnw area=200.21 perim=93.02
+XJDNWB AVSS VREF junction_dnw area=200.21 perim=93.02
 
 .ends preamp_wells
 
