@@ -10,8 +10,11 @@ import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import band_check  # noqa: E402
 import bench_cpu  # noqa: E402
 import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 # ----------------------------------------------------------------------------
@@ -383,6 +386,277 @@ def test_release_command_line(tmp_path):
     assert measure.main(["release"] + paths + paths[:1] + options) == 1
     assert measure.main(["release", paths[0], str(tmp_path / "absent.txt")] + options) == 1
     assert measure.main(["burst"] + paths + ["--start", "0.1"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Sustained tone and release step
+# ----------------------------------------------------------------------------
+
+def sustained_table(path, shift_a, shift_b, length=0.1):
+    """60 Hz on channel A and 500 Hz on channel B at 100 mVpp, gain 10,
+    with each output mean at its shift over the last 45 ms and 20 mV higher
+    before."""
+    time = numpy.linspace(0, length, 200001)
+    early = numpy.where(time < length - 45e-3, 0.02, 0.0)
+    source_a, source_b = 0.05 * numpy.sin(2 * math.pi * 60 * time), 0.05 * numpy.sin(2 * math.pi * 500 * time)
+    columns = [time, source_a, source_b, 0.9 + early + shift_a - 10 * source_a, 0.9 + early + shift_b - 10 * source_b, numpy.full_like(time, 0.9)]
+    return write_table(path, ["time", "v(mic_a)", "v(mic_b)", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+
+
+def test_sustained_known_means_both_orders(tmp_path):
+    for name, shifts in (("a.txt", (0.025, -0.004)), ("b.txt", (-0.004, 0.025))):
+        found = figures(measure.sustained_shift(measure.read_table(sustained_table(tmp_path / name, *shifts)), 40e-3))
+        assert found["shift_mv"] == pytest.approx(25.0, abs=0.05)
+        assert found["periods_a"] == 2 and found["periods_b"] == 20
+    found = figures(measure.sustained_shift(measure.read_table(sustained_table(tmp_path / "c.txt", -0.012, 0.003)), 40e-3))
+    assert found["shift_a_mv"] == pytest.approx(-12.0, abs=0.05)
+    assert found["shift_b_mv"] == pytest.approx(3.0, abs=0.05)
+    assert found["shift_mv"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_sustained_shorter_than_a_period_fails(tmp_path):
+    table = measure.read_table(sustained_table(tmp_path / "a.txt", 0.0, 0.0))
+    with pytest.raises(measure.MeasureError, match="longer than"):
+        measure.sustained_shift(table, 10e-3)
+    table = measure.read_table(sustained_table(tmp_path / "b.txt", 0.0, 0.0, length=0.03))
+    with pytest.raises(measure.MeasureError, match="inside the record"):
+        measure.sustained_shift(table, 40e-3)
+    assert measure.main(["sustained", str(tmp_path / "b.txt")]) == 1
+
+
+def step_table(path, step_a, step_b):
+    """Outputs at 1 mV below VCMP until a release at 300 us, then a 20 mV
+    dip that decays with 5 us and the step."""
+    time = numpy.arange(0, 0.8e-3, 0.5e-6)
+    after = time > 300e-6
+    dip = numpy.where(after, -0.02 * numpy.exp(-(time - 300e-6) / 5e-6), 0.0)
+    columns = [time, 0.899 + dip + numpy.where(after, step_a, 0.0), 0.899 + dip + numpy.where(after, step_b, 0.0), numpy.full_like(time, 0.9)]
+    return write_table(path, ["time", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"], columns)
+
+
+def test_release_step_known_steps_both_orders(tmp_path):
+    for name, steps in (("a.txt", (0.009, -0.002)), ("b.txt", (-0.002, 0.009))):
+        found = figures(measure.release_step(measure.read_table(step_table(tmp_path / name, *steps)), 300e-6, 300e-6, 200e-6))
+        assert found["step_mv"] == pytest.approx(9.0, abs=0.02)
+    found = figures(measure.release_step(measure.read_table(step_table(tmp_path / "c.txt", -0.006, 0.004)), 300e-6, 300e-6, 200e-6))
+    assert found["step_a_mv"] == pytest.approx(-6.0, abs=0.02)
+    assert found["step_b_mv"] == pytest.approx(4.0, abs=0.02)
+    assert found["step_mv"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_release_step_outside_the_record_fails(tmp_path):
+    path = step_table(tmp_path / "a.txt", 0.009, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(measure.read_table(path), 300e-6, 400e-6, 200e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(measure.read_table(path), 100e-6, 300e-6, 200e-6)
+    assert measure.main(["step", path, "--start", "300e-6", "--settle", "300e-6"]) == 1
+    assert measure.main(["step", path, "--start", "300e-6", "--settle", "300e-6", "--span", "200e-6"]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Phase delay at the band edges
+# ----------------------------------------------------------------------------
+
+def band_table(path, delays_a, delays_b, sign=-1.0, gain=10.0):
+    """AC response at 60, 280 and 500 Hz of two channels of gain 10 with a
+    pure delay from each pin, the pins themselves a little out of phase
+    with the source. delays map each frequency to seconds."""
+    frequency = numpy.array([60.0, 280.0, 500.0])
+    columns = [frequency]
+    for delays, tilt in ((delays_a, 0.01), (delays_b, -0.02)):
+        pin = numpy.exp(1j * tilt * frequency / 500)
+        delay = numpy.array([delays.get(hertz, 0.0) for hertz in frequency])
+        columns += [sign * gain * pin * numpy.exp(-2j * math.pi * frequency * delay), pin]
+    return write_table(path, ["frequency", "v(xdut.outa)", "v(mic_a)", "v(xdut.outb)", "v(mic_b)"], columns)
+
+
+def test_band_known_delays_both_orders(tmp_path):
+    path = band_table(tmp_path / "a.txt", {60: -77e-6, 500: 2.2e-6}, {60: -69e-6, 500: 2.5e-6})
+    found = figures(measure.phase_delays(measure.read_table(path), [60, 500]))
+    assert found["delay_a_60_us"] == pytest.approx(-77.0, abs=0.01)
+    assert found["delay_b_500_us"] == pytest.approx(2.5, abs=0.01)
+    assert found["skew_60_us"] == pytest.approx(8.0, abs=0.01)
+    assert found["skew_500_us"] == pytest.approx(0.3, abs=0.01)
+    path = band_table(tmp_path / "b.txt", {60: -69e-6, 500: 2.5e-6}, {60: -77e-6, 500: 2.2e-6})
+    found = figures(measure.phase_delays(measure.read_table(path), [60, 500]))
+    assert found["skew_60_us"] == pytest.approx(-8.0, abs=0.01)
+    assert found["skew_500_us"] == pytest.approx(-0.3, abs=0.01)
+
+
+def test_band_reads_small_leads_and_lags_across_the_inversion(tmp_path):
+    # The inverted phase of a tiny lead lies just under -180 deg and that of
+    # a tiny lag just over +180 deg.
+    path = band_table(tmp_path / "a.txt", {60: -0.05e-6}, {60: 0.05e-6})
+    found = figures(measure.phase_delays(measure.read_table(path), [60]))
+    assert found["delay_a_60_us"] == pytest.approx(-0.05, abs=0.001)
+    assert found["delay_b_60_us"] == pytest.approx(0.05, abs=0.001)
+    assert found["skew_60_us"] == pytest.approx(0.1, abs=0.001)
+
+
+def test_band_channel_that_does_not_invert_fails(tmp_path):
+    path = band_table(tmp_path / "a.txt", {60: 1e-6}, {60: 1e-6}, sign=1.0)
+    with pytest.raises(measure.MeasureError, match="does not invert"):
+        measure.phase_delays(measure.read_table(path), [60])
+
+
+def test_band_channel_that_does_not_amplify_fails(tmp_path):
+    path = band_table(tmp_path / "a.txt", {60: 1e-6}, {60: 1e-6}, gain=1e-9)
+    with pytest.raises(measure.MeasureError, match="gain"):
+        measure.phase_delays(measure.read_table(path), [60])
+
+
+def test_band_missing_frequency_fails(tmp_path):
+    path = band_table(tmp_path / "a.txt", {}, {})
+    with pytest.raises(measure.MeasureError, match="150 Hz"):
+        measure.phase_delays(measure.read_table(path), [60, 150])
+    assert measure.main(["band", path]) == 1
+    assert measure.main(["band", path, "--frequency", "60", "--frequency", "500"]) == 0
+
+
+def test_band_needs_a_complex_response(tmp_path):
+    path = write_table(tmp_path / "a.txt", ["frequency", "v(xdut.outa)", "v(mic_a)", "v(xdut.outb)", "v(mic_b)"],
+                       [numpy.array([60.0, 500.0])] + [numpy.array([-10.0, -10.0]), numpy.ones(2)] * 2)
+    assert measure.main(["band", path, "--frequency", "60"]) == 1
+
+
+def band_samples(root, skews):
+    """A signoff run folder of the band bench at ff_hot with one sample a
+    60 Hz skew, channel A at 0 us."""
+    with open(os.path.join(CASES, "band_check", "run.sp")) as handle:
+        deck = handle.read()
+    for seed, skew in enumerate(skews, 1):
+        folder = root / "spec" / "band" / f"ff_hot_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(deck.replace(".option seed=1 ", f".option seed={seed} "))
+        band_table(folder / "band.txt", {60: 0.0}, {60: skew})
+    (root / "spice").mkdir()
+    (root / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    return str(root)
+
+
+def test_band_check_picks_the_largest_skews_both_signs(tmp_path):
+    runs = band_check.sample_runs(band_samples(tmp_path / "a", [1e-6, -9e-6, 4e-6, 8.5e-6, -2e-6]), "ff_hot")
+    assert [seed for _, seed, _ in band_check.largest(runs, 3)] == [2, 4, 3]
+    runs = band_check.sample_runs(band_samples(tmp_path / "b", [9e-6, -1e-6, -8.5e-6, 4e-6]), "ff_hot")
+    assert [seed for _, seed, _ in band_check.largest(runs, 2)] == [1, 3]
+    assert band_check.largest(runs, 1)[0][2]["skew_60_us"] == pytest.approx(9.0, abs=0.01)
+    with pytest.raises(band_check.CheckError):
+        band_check.largest(runs, 5)
+
+
+def test_band_check_deck_keeps_the_sample(tmp_path):
+    with open(os.path.join(CASES, "band_check", "run.sp")) as handle:
+        sample = handle.read().replace(".option seed=1 ", ".option seed=17 ")
+    with open(band_check.CHECK_DECK) as handle:
+        deck = band_check.check_deck(sample, "/runs/sample_17/cells.spice", handle.read())
+    lines = deck.split("\n")
+    assert ".option seed=17 klu gmin=1e-18 abstol=1e-15 itl1=1000 method=gear" in lines
+    assert '.include "/runs/sample_17/cells.spice"' in lines
+    assert not any(line.startswith(".include") and "powder_lag.spice" in line for line in lines)
+    assert lines.index(".ends powder_lag") < lines.index(".control") < lines.index(".endc") < lines.index(".param MC_MM_SWITCH=1", lines.index(".endc"))
+    assert any(line.startswith("Va ") and "SIN(" in line for line in lines)
+    assert "DC 0 AC 1" not in deck and "$ROOT" not in deck
+    assert [line for line in lines if line.strip() == ".end"] == [".end"]
+
+
+def test_band_check_without_samples_fails(tmp_path):
+    assert band_check.main([str(tmp_path / "absent")]) == 1
+    root = band_samples(tmp_path / "a", [1e-6, 2e-6])
+    assert band_check.main([root, "--corner", "tt"]) == 1
+    assert band_check.main([root, "--count", "3"]) == 1
+    with pytest.raises(band_check.CheckError, match="no top level"):
+        band_check.check_deck("* run\n.option seed=3\n.end\n", "cells.spice", "title\n.include ../spice/powder_lag.spice\n")
+
+
+def test_band_check_sample_without_seed_fails(tmp_path):
+    root = band_samples(tmp_path / "a", [1e-6])
+    path = tmp_path / "a" / "spec" / "band" / "ff_hot_sample_1" / "run.sp"
+    path.write_text(path.read_text().replace(".option seed=1 ", ".option "))
+    with pytest.raises(band_check.CheckError, match="seed"):
+        band_check.sample_runs(root, "ff_hot")
+
+
+# ----------------------------------------------------------------------------
+# Crosstalk
+# ----------------------------------------------------------------------------
+
+CROSSTALK_START = 31.7667e-3
+
+
+def crosstalk_run(path, quiet, loud_amplitude, shift=0.0, bump=0.0, quiet_tone=150):
+    """5 mVpp on the quiet channel and a 60 Hz tone of loud_amplitude on the
+    other, both from 0.1 ms, through inverting channels of gain 10 and 3 us
+    delay. The quiet channel's delay moves by shift, and by bump more on
+    its one output edge between 40 and 41 ms."""
+    time = numpy.arange(0, 65.2e-3, 2e-6)
+    on = time >= 0.1e-3
+    names = ["time", "v(mic_a)", "v(mic_b)", "v(xdut.outa)", "v(xdut.outb)", "v(xdut.vcmp)"]
+    sources, outputs = {}, {}
+    for name in ("a", "b"):
+        frequency, amplitude, delay = (quiet_tone, 2.5e-3, 3e-6) if name == quiet else (60, loud_amplitude, 3e-6)
+        if name == quiet:
+            delay = delay + shift + numpy.where((time > 40e-3) & (time < 41e-3), bump, 0.0)
+        sources[name] = numpy.where(on, amplitude * numpy.sin(2 * math.pi * frequency * (time - 0.1e-3)), 0.0)
+        outputs[name] = 0.9 - 10 * numpy.where(on, amplitude * numpy.sin(2 * math.pi * frequency * (time - 0.1e-3 - delay)), 0.0)
+    columns = [time, sources["a"], sources["b"], outputs["a"], outputs["b"], numpy.full_like(time, 0.9)]
+    return write_table(path, names, columns)
+
+
+def crosstalk_tables(tmp_path, first, second):
+    """A loud and a reference table with channel A quiet, then with channel
+    B quiet; first and second hold the quiet channel's shift and bump."""
+    return [measure.read_table(crosstalk_run(tmp_path / "loud_1.txt", "a", 0.05, *first)),
+            measure.read_table(crosstalk_run(tmp_path / "reference_1.txt", "a", 0.0)),
+            measure.read_table(crosstalk_run(tmp_path / "loud_2.txt", "b", 0.05, *second)),
+            measure.read_table(crosstalk_run(tmp_path / "reference_2.txt", "b", 0.0))]
+
+
+def test_crosstalk_known_shifts_both_orders(tmp_path):
+    # A bump of 10 us on one of ten edges adds 1 us to the mean of five rises
+    # and five falls, and 5 us to each of the two pairs that hold it.
+    tables = crosstalk_tables(tmp_path, (0.6e-6, 10e-6), (-1.4e-6, 0.0))
+    found = figures(measure.crosstalk(tables, CROSSTALK_START, 1 / 150))
+    assert found["shift_a_us"] == pytest.approx(1.6, abs=0.02)
+    assert found["shift_b_us"] == pytest.approx(-1.4, abs=0.02)
+    assert found["pair_a_us"] == pytest.approx(5.6, abs=0.02)
+    assert found["delay_shift_us"] == pytest.approx(1.6, abs=0.02)
+    assert found["pair_shift_us"] == pytest.approx(5.6, abs=0.02)
+    tables = crosstalk_tables(tmp_path, (-1.4e-6, 0.0), (0.6e-6, -10e-6))
+    found = figures(measure.crosstalk(tables, CROSSTALK_START, 1 / 150))
+    assert found["shift_b_us"] == pytest.approx(-0.4, abs=0.02)
+    assert found["pair_b_us"] == pytest.approx(-4.4, abs=0.02)
+    assert found["delay_shift_us"] == pytest.approx(1.4, abs=0.02)
+    assert found["pair_shift_us"] == pytest.approx(4.4, abs=0.02)
+
+
+def test_crosstalk_reference_with_the_loud_tone_fails(tmp_path):
+    tables = crosstalk_tables(tmp_path, (0.0, 0.0), (0.0, 0.0))
+    tables[1] = measure.read_table(crosstalk_run(tmp_path / "bad.txt", "a", 0.05))
+    with pytest.raises(measure.MeasureError, match="not quiet"):
+        measure.crosstalk(tables, CROSSTALK_START, 1 / 150)
+
+
+def test_crosstalk_quiet_tone_of_another_period_fails(tmp_path):
+    tables = crosstalk_tables(tmp_path, (0.0, 0.0), (0.0, 0.0))
+    tables[0] = measure.read_table(crosstalk_run(tmp_path / "bad.txt", "a", 0.05, quiet_tone=120))
+    with pytest.raises(measure.MeasureError, match="period"):
+        measure.crosstalk(tables, CROSSTALK_START, 1 / 150)
+
+
+def test_crosstalk_same_quiet_channel_twice_fails(tmp_path):
+    tables = crosstalk_tables(tmp_path, (0.0, 0.0), (0.0, 0.0))
+    with pytest.raises(measure.MeasureError, match="two cases"):
+        measure.crosstalk(tables[:2] + tables[:2], CROSSTALK_START, 1 / 150)
+
+
+def test_crosstalk_command_line(tmp_path):
+    crosstalk_tables(tmp_path, (0.0, 0.0), (0.0, 0.0))
+    paths = [str(tmp_path / name) for name in ("loud_1.txt", "reference_1.txt", "loud_2.txt", "reference_2.txt")]
+    options = ["--start", str(CROSSTALK_START), "--period", str(1 / 150)]
+    assert measure.main(["crosstalk"] + paths + options) == 0
+    assert measure.main(["crosstalk"] + paths[:3] + options) == 1
+    assert measure.main(["crosstalk"] + paths[:3] + [str(tmp_path / "absent.txt")] + options) == 1
 
 
 # ----------------------------------------------------------------------------

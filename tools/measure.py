@@ -330,6 +330,125 @@ def release_recovery(tables, start, delay_period, band, tolerance):
     return figures
 
 
+def mean_between(time, value, start, stop):
+    """Mean of value from start to stop, by the trapezoidal rule with both
+    ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the window from {start} s to {stop} s does not lie inside the record")
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return float(numpy.interp(stop, time, area) - numpy.interp(start, time, area)) / (stop - start)
+
+
+def sustained_shift(table, span):
+    """Mean of each output against its reference over the whole periods of
+    its own tone that fit in the last span seconds of the record, and the
+    larger of the two in magnitude."""
+    time, errors = output_errors(table)
+    figures = []
+    for name, error in errors.items():
+        period = tone_period(time, column(table, f"v(mic_{name})"))
+        count = math.floor(span / period + 1e-6)
+        if count < 1:
+            raise MeasureError(f"a period of channel {name}'s tone ({period * 1e3:.4g} ms) is longer than the {span * 1e3:.4g} ms read")
+        mean = mean_between(time, error, time[-1] - count * period, time[-1])
+        figures += [(f"periods_{name}", count), (f"shift_{name}_mv", 1e3 * mean)]
+    worst = max(abs(value) for name, value in figures if name.startswith("shift"))
+    return figures + [("shift_mv", worst)]
+
+
+def release_step(table, release, settle, span):
+    """Move of each output against its reference caused by the release of
+    RST_N with quiet inputs. The step is the mean of out - VCMP over span
+    seconds that start settle seconds after the release, once the switching
+    transient has passed, less its mean over the span seconds that end at
+    the release. Returns both steps and the larger in magnitude."""
+    time, errors = output_errors(table)
+    figures = []
+    for name, error in errors.items():
+        before = mean_between(time, error, release - span, release)
+        after = mean_between(time, error, release + settle, release + settle + span)
+        figures.append((f"step_{name}_mv", 1e3 * (after - before)))
+    return figures + [("step_mv", max(abs(value) for _, value in figures))]
+
+
+def phase_delays(table, frequencies):
+    """Phase delay of each inverting channel from its own pin to its output,
+    -phase / (2 pi f), at each frequency of an AC table, and the skew, the
+    delay of channel B less that of channel A. The inversion is taken out
+    before the phase is read, so a delay is read within a quarter period.
+    A channel that does not invert or does not amplify, as after a lost
+    operating point, fails."""
+    frequency = column(table, "frequency").real
+    figures = []
+    for hertz in frequencies:
+        index = numpy.nonzero(numpy.abs(frequency - hertz) <= 1e-6 * hertz)[0]
+        if len(index) != 1:
+            raise MeasureError(f"the AC table holds {len(index)} points at {hertz:g} Hz")
+        delays = {}
+        for name in ("a", "b"):
+            source, output = column(table, f"v(mic_{name})"), column(table, f"v(xdut.out{name})")
+            if not numpy.iscomplexobj(output) or not numpy.iscomplexobj(source):
+                raise MeasureError(f"channel {name}'s AC response must be complex")
+            response = -output[index[0]] / source[index[0]]
+            if abs(response) < 1:
+                raise MeasureError(f"channel {name} has a gain of {abs(response):.3g} at {hertz:g} Hz")
+            phase = numpy.angle(response)
+            if abs(phase) >= math.pi / 2:
+                raise MeasureError(f"channel {name} does not invert at {hertz:g} Hz (phase {math.degrees(phase) + 180:.1f} deg)")
+            delays[name] = -phase / (2 * math.pi * hertz)
+            figures.append((f"delay_{name}_{hertz:g}_us", delays[name] * 1e6))
+        figures.append((f"skew_{hertz:g}_us", (delays["b"] - delays["a"]) * 1e6))
+    return figures
+
+
+def crosstalk_case(loud, reference, start, period):
+    """Delay of the quiet channel, whose tone has period, beside a loud tone
+    on the other channel, against a reference run in which the other pin
+    is quiet. Returns the channel's name, the shift of its mean delay (rises
+    and falls averaged from start to the end of the record) and the largest
+    shift of a rise and the next fall averaged, in seconds. Both runs must
+    start the quiet tone at the same instant."""
+    spans = {name: numpy.ptp(column(loud, f"v(mic_{name})")) for name in ("a", "b")}
+    name = min(spans, key=spans.get)
+    other = "b" if name == "a" else "a"
+    if spans[other] < 2 * spans[name]:
+        raise MeasureError(f"neither pin of the loud run carries twice the swing of the other ({spans['a']:.3g} and {spans['b']:.3g} V)")
+    for table, what in ((loud, "loud"), (reference, "reference")):
+        found = tone_period(column(table, "time"), column(table, f"v(mic_{name})"))
+        if abs(found - period) > 0.05 * period:
+            raise MeasureError(f"the quiet tone of the {what} run has a period of {found * 1e3:.4g} ms, not {period * 1e3:.4g} ms")
+    if numpy.ptp(column(reference, f"v(mic_{other})")) > 0.1 * numpy.ptp(column(reference, f"v(mic_{name})")):
+        raise MeasureError(f"pin {other} of the reference run is not quiet")
+
+    delays = []
+    for table in (loud, reference):
+        delays.append(channel_delay(column(table, "time"), column(table, f"v(mic_{name})"), column(table, f"v(xdut.out{name})"),
+                                    column(table, "v(xdut.vcmp)"), start, period))
+    moments, pairs = paired_delays(loud, name, start, period)
+    reference_moments, reference_pairs = paired_delays(reference, name, start, period)
+    if len(moments) == 0 or len(moments) != len(reference_moments) or numpy.max(numpy.abs(moments - reference_moments)) > period / 4:
+        raise MeasureError(f"the edges of channel {name} after {start} s do not pair up between the two runs")
+    shifts = pairs - reference_pairs
+    return name, delays[0] - delays[1], float(shifts[numpy.argmax(numpy.abs(shifts))])
+
+
+def crosstalk(tables, start, period):
+    """Figures of crosstalk_case for each pair of loud and reference tables,
+    with the largest magnitudes of the mean shift and the pair shift."""
+    if len(tables) == 0 or len(tables) % 2:
+        raise MeasureError(f"{len(tables)} tables; the crosstalk figure takes a loud and a reference table for each case")
+    figures, means, pairs, names = [], [], [], []
+    for case in range(len(tables) // 2):
+        name, mean, pair = crosstalk_case(tables[2 * case], tables[2 * case + 1], start, period)
+        if name in names:
+            raise MeasureError(f"channel {name} is the quiet one in two cases")
+        names.append(name)
+        figures += [(f"shift_{name}_us", mean * 1e6), (f"pair_{name}_us", pair * 1e6)]
+        means.append(abs(mean))
+        pairs.append(abs(pair))
+    return figures + [("delay_shift_us", max(means) * 1e6), ("pair_shift_us", max(pairs) * 1e6)]
+
+
 def code_samples(table, threshold, prefix, width, start):
     """The word read at each rising clock edge after start; the logic moves it on the falling edge."""
     time = column(table, "time")
@@ -405,9 +524,10 @@ def margins(table, reference_hz):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["skew", "offset", "settle", "lock", "update", "loop", "trace", "supply", "burst", "release"])
+    parser.add_argument("figure", choices=["skew", "offset", "settle", "lock", "update", "loop", "trace", "supply", "burst", "release",
+                                           "sustained", "step", "band", "crosstalk"])
     parser.add_argument("table")
-    parser.add_argument("more", nargs="*", help="release: the reference table, then a release and a reference table for each further case")
+    parser.add_argument("more", nargs="*", help="release and crosstalk: the reference table, then a pair of tables for each further case")
     parser.add_argument("--supply", type=float, help="logic supply in volts, read at half its value")
     parser.add_argument("--start", type=float, default=0.0, help="seconds before which nothing is read")
     parser.add_argument("--band", type=float, default=0.02, help="settling band in volts")
@@ -420,12 +540,18 @@ def main(argv=None):
     parser.add_argument("--ripple", type=float, default=0.0, help="start of the supply ripple in seconds")
     parser.add_argument("--tolerance", type=float, default=1e-6, help="delay tolerance in seconds")
     parser.add_argument("--count", type=int, default=0, help="clock edges of the offset search")
+    parser.add_argument("--span", type=float, default=0.0, help="seconds averaged for the sustained level and the release step")
+    parser.add_argument("--frequency", type=float, action="append", default=[], help="frequency of a phase delay, once for each")
     args = parser.parse_args(argv)
 
     try:
         table = read_table(args.table)
-        if args.more and args.figure != "release":
+        if args.more and args.figure not in ("release", "crosstalk"):
             raise MeasureError("this figure reads one table")
+        if args.figure in ("sustained", "step") and args.span <= 0:
+            raise MeasureError("this figure needs --span")
+        if args.figure == "band" and not args.frequency:
+            raise MeasureError("the band figure needs --frequency")
         if args.figure in ("offset", "lock", "update", "trace", "settle") and not args.supply:
             raise MeasureError("this figure needs --supply")
         if args.figure == "offset" and args.count < 2:
@@ -443,6 +569,10 @@ def main(argv=None):
             "burst": lambda: burst_shift(table, args.start),
             "release": lambda: release_recovery([table] + [read_table(path) for path in args.more], args.start, args.period,
                                                 args.band, args.tolerance),
+            "sustained": lambda: sustained_shift(table, args.span),
+            "step": lambda: release_step(table, args.start, args.settle, args.span),
+            "band": lambda: phase_delays(table, args.frequency),
+            "crosstalk": lambda: crosstalk([table] + [read_table(path) for path in args.more], args.start, args.period),
         }[args.figure]()
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
