@@ -11,8 +11,10 @@ powder-lag recovery from a release of RST_N during sound
 * the same charge from the fast-start switches, so they differ only by the
 * sound present in reset. Both runs last 140 ms after the tones reach the
 * preamps, because from that instant the output mean under a loud tone
-* drifts, by about 0.12 V/s at ff_hot. The comparators load the outputs with
-* the clock held low.
+* drifts, by about 0.12 V/s at ff_hot. A last short run releases RST_N at
+* 300 us with both pins quiet, for the step that the fast-start switches
+* leave on the outputs. The comparators load the outputs with the clock held
+* low.
 
 .include ../spice/powder_lag.spice
 
@@ -75,6 +77,14 @@ alterparam held = 0
 reset
 tran 25u 173.4m 0 25u
 wrdata release_2.txt v(mic_a) v(mic_b) v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
+
+* quiet release, step of the fast-start switches
+alterparam amp_a = 0
+alterparam amp_b = 0
+alterparam release = 300u
+reset
+tran 1u 0.8m 0 1u
+wrdata step.txt v(xdut.outa) v(xdut.outb) v(xdut.vcmp)
 shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc
 .end

@@ -1,0 +1,54 @@
+powder-lag channel skew at the band edges, 60 and 500 Hz
+* ----------------------------------------------------------------------------
+* band.sp                          phase delay of each channel by AC
+* ----------------------------------------------------------------------------
+* Each channel's phase delay is read from its own pin to its output at the
+* released operating point, so one short sweep holds both band edges. The
+* comparators load the outputs with the clock held low.
+* At ss_cold the operating point of every mismatch sample is found only by
+* gmin stepping, and for a few samples it fails, whatever the step, so that
+* ngspice falls back to a transient operating point with the bias off. The
+* operating point is therefore checked first, and a lost one is searched
+* again in gmin steps of 2 rather than 10, which failed on other samples.
+
+.include ../spice/powder_lag.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and pins
+* ----------------------------------------------------------------------------
+
+Vavdd   AVDD   0       {vdd}
+Iref    IREF   0       100n
+Vrst    RST_S  0       {dvdd}
+Rrst    RST_S  RST_N   1k
+Vtest   TEST_S 0       0
+Rtest   TEST_S TEST    1k
+Vclk    CLK_S  0       0
+Rclk    CLK_S  CLK     1k
+Va      SRC_A  0       DC 0 AC 1
+Ra      SRC_A  MIC_A   1k
+Vb      SRC_B  0       DC 0 AC 1
+Rb      SRC_B  MIC_B   1k
+
+Xdut    AVDD 0 IREF MIC_A MIC_B CLK RST_N TEST SIGN_A SIGN_B  powder_lag
+Cla     SIGN_A 0       10f
+Clb     SIGN_B 0       10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point, searched again if lost
+op
+let lost = v(xdut.vcmp) lt 0.5 or abs(v(xdut.outa) - v(xdut.vcmp)) gt 0.05 or abs(v(xdut.outb) - v(xdut.vcmp)) gt 0.05
+if lost
+  option gminfactor=2
+end
+
+* ngspice leaves out the end point of a two-point linear sweep
+ac lin 3 60 500
+wrdata band.txt v(xdut.outa) v(mic_a) v(xdut.outb) v(mic_b)
+shell python3 $ROOT/tools/bench_cpu.py --ngspice
+.endc
+.end
