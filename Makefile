@@ -5,7 +5,7 @@
 SIGNOFF_CONFIG  := signoff/powder_lag.toml
 SIGNOFF_CONFIGS := signoff/preamp_pair.toml signoff/powder_lag.toml
 
-.PHONY: all demo plots crossed tester records test measure-tests signoff clean
+.PHONY: all demo plots crossed band-check tester records test measure-tests signoff clean
 
 all: build/pcc_cosim.so build/gds/preamp_pair.gds
 
@@ -75,11 +75,21 @@ CROSSED_JOBS    ?= 2
 
 crossed:
 	@status=0; \
-	signoff sim $(CROSSED_CONFIG) gain loop noise startup offset skew --samples 0 -j $(CROSSED_JOBS) \
+	signoff sim $(CROSSED_CONFIG) gain loop noise startup offset skew sustained band --samples 0 -j $(CROSSED_JOBS) \
 	    --corner $(CROSSED_CORNERS),tt_avdd_high,tt_avdd_low --out build/signoff/crossed_corners || status=$$?; \
 	signoff sim $(CROSSED_CONFIG) power --samples 0 -j $(CROSSED_JOBS) \
 	    --corner $(CROSSED_CORNERS),ff_avdd_high,ff_avdd_low --out build/signoff/crossed_corners.power || status=$$?; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# 60 Hz skew by transient, outside CI
+# ----------------------------------------------------------------------------
+# The three samples of the band bench at ff_hot with the largest 60 Hz skew
+# by AC are run again as 0.5 s transients.
+
+band-check: build/gds/preamp_pair.gds
+	signoff sim $(SIGNOFF_CONFIG) band --corner ff_hot --samples 30 -j 2 --out build/signoff/band_check
+	python3 tools/band_check.py build/signoff/band_check --corner ff_hot --count 3 --jobs 2 --out build/band_check
 
 # ----------------------------------------------------------------------------
 # Test: what CI runs

@@ -24,9 +24,9 @@ Ra      SRC_A  INA     1k
 Vb      SRC_B  0       DC 0 AC 1
 Rb      SRC_B  INB     1k
 
-Xbias   AVDD 0 IREF VBP VBPC VBN VBNC VREF VCMP                       bias
+Xbias   AVDD 0 IREF VBP VBPC VBN VBNC VREF VCMP VFD                   bias
 Xpair   AVDD 0 INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF
-+       VCMP PWA PWB                                                  preamp_pair
++       VFD PWA PWB                                                   preamp_pair
 Xwells  0 VREF PWA PWB                                                preamp_wells
 Xcmpa   AVDD 0 CLK OUTA VCMP SIGN_A                                   comparator
 Xcmpb   AVDD 0 CLK OUTB VCMP SIGN_B                                   comparator

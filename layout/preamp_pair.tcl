@@ -277,7 +277,8 @@ proc strip_pad {half net x y} {
     lappend terminals [list $half $net $x $y]
 }
 
-proc pseudo_strip {half x_start s yc gates nets} {
+proc pseudo_strip {half x_start s yc gates nets {lengths {}}} {
+    array set seg_len $lengths
     set w 0.42
     set contact_seg 0.28
     set end_seg 0.31
@@ -298,8 +299,9 @@ proc pseudo_strip {half x_start s yc gates nets} {
         lappend gate_spans [list $name $gate $u [expr {$u + $l}]]
         set u [expr {$u + $l}]
         if {$k < $n - 1} {
-            lappend contacts [list [lindex $nets [expr {$k + 1}]] [expr {$u + 0.055 + 0.085}]]
-            set u [expr {$u + $contact_seg}]
+            set net [lindex $nets [expr {$k + 1}]]
+            lappend contacts [list $net [expr {$u + 0.055 + 0.085}]]
+            set u [expr {$u + ([info exists seg_len($net)] ? $seg_len($net) : $contact_seg)}]
         }
     }
     lappend contacts [list [lindex $nets end] [expr {$u + 0.055 + 0.085}]]
@@ -618,9 +620,10 @@ set p_row {
     XDP8  4     16   1 {AVDD AVDD}            AVDD AVDD
     XML3C 8     1    1 {LD M3}                LD   AVDD
     XML4C 8     1    1 {LP M4}                LD   AVDD
+    XMLSP 0.42  0.15 1 {LP OUT}               RSTB AVDD
 }
 set n_row {
-    XMF   4     12.5 1 {VCMP FOL}             LP   AVSS
+    XMF   4     12.5 1 {VFD FOL}              LP   AVSS
     XMFS  8.1   8    1 {FOL AVSS}             VBN  AVSS
     XM5C  10    1    1 {X D5}                 VBNC AVSS
     XM6C  10    1    1 {OUT D6}               VBNC AVSS
@@ -645,7 +648,7 @@ set n_row {
     XMLT2 0.42  16   1 {LT1 LT2}              VBN  AVSS
     XMLT3 0.42  16   1 {LT2 LT3}              VBN  AVSS
     XMLT4 0.42  16   1 {LT3 AVSS}             VBN  AVSS
-    XMLS  0.42  2    1 {LP OUT}               RST  AVSS
+    XMLS  0.42  0.15 1 {LP OUT}               RST  AVSS
 }
 # low-pass capacitor of each channel, a row of its own under the n row:
 # name w l nf count
@@ -660,6 +663,9 @@ set strip_gates {
     XMN2  18    MIDN
 }
 set strip_nets {MIDN SUM SUM FOL MIDN}
+# FOL's one diffusion is drawn as long as SUM's two, so both ends of the
+# pseudo-resistor carry about the same junction to the p-well
+set strip_lengths {FOL 1.40}
 # input switch and clamp of each channel, between the pin IN and the
 # preamp input PIN on the input capacitors
 set input_row {
@@ -681,15 +687,15 @@ set drivers {
 set device_gap 2.2
 
 # metal3 tracks of each half, top to bottom; SUM lies between quiet nets
-set p_tracks {AVDD VBP CS D7 D8 X OUT N1 N2 LD M3 M4 LP VBPC SUM VREF}
-set n_tracks {VREF SUM MIDN VBNC FOL OUT X N1 N2 D5 D6 VCMP LP LD M1 M2 LT LT1 LT2 LT3 RSTB RST CONN PIN IN VBN AVSS}
+set p_tracks {AVDD VBP CS D7 D8 X OUT N1 N2 LD M3 M4 LP RSTB VBPC SUM VREF}
+set n_tracks {VREF SUM MIDN VBNC FOL OUT X N1 N2 D5 D6 VFD LP LD M1 M2 LT LT1 LT2 LT3 RSTB RST CONN PIN IN VBN AVSS}
 set track_pitch 1.0
 set row_p_edge 24.0
 set row_n_edge [expr {$row_p_edge - 3.0 - ([llength $p_tracks] + [llength $n_tracks]) * $track_pitch}]
 
 # shared nets on the bus under the array, top to bottom; RST_N runs only
 # under the drivers
-set bus_nets {VREF VCMP VBNC VBN VBPC VBP CONN RST RSTB AVSS AVDD RST_N}
+set bus_nets {VREF VFD VBNC VBN VBPC VBP CONN RST RSTB AVSS AVDD RST_N}
 set bus_top -80.0
 set bus_pitch 2.0
 
@@ -732,7 +738,7 @@ proc device_row {type side s devices edge cursor} {
 }
 
 proc draw_channel {side} {
-    global terminals p_row n_row strip_gates strip_nets input_row lp_capacitor
+    global terminals p_row n_row strip_gates strip_nets strip_lengths input_row lp_capacitor
     global device_gap x_in
     global row_p_edge row_n_edge p_tracks n_tracks x_sum x_out bus_nets bus_top
 
@@ -747,7 +753,7 @@ proc draw_channel {side} {
     # pseudo-resistor strip in the isolated p-well on MIDN, inside a deep
     # n-well with its n-well ring on VREF
     set yc [expr {$row_n_edge - 1.4}]
-    lassign [pseudo_strip n [expr {$start + $s * 0.4}] $s $yc $strip_gates $strip_nets] hx0 hy0 hx1 hy1
+    lassign [pseudo_strip n [expr {$start + $s * 0.4}] $s $yc $strip_gates $strip_nets $strip_lengths] hx0 hy0 hx1 hy1
     set hx0 [on_grid [expr {$hx0 - 0.4}]]
     set hx1 [on_grid [expr {$hx1 + 0.4}]]
     set well(pw) [list $hx0 [on_grid $hy0] $hx1 [on_grid $hy1]]
@@ -765,7 +771,7 @@ proc draw_channel {side} {
     set jumper(OUT) [expr {$x_sum($side) + $s * 3.2}]
     set jumper(FOL) [expr {$x_sum($side) + $s * 4.4}]
     set k 0
-    foreach net {VREF VCMP VBNC VBN VBPC VBP CONN RST RSTB AVSS AVDD X N1 N2 LD LP} {
+    foreach net {VREF VFD VBNC VBN VBPC VBP CONN RST RSTB AVSS AVDD X N1 N2 LD LP} {
         set jumper($net) [expr {$outer + $s * (1.0 + $k * 1.2)}]
         incr k
     }

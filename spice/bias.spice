@@ -2,7 +2,7 @@
 * bias.spice               front-end bias lines, VREF and VCMP
 * ----------------------------------------------------------------------------
 
-.subckt bias AVDD AVSS IREF VBP VBPC VBN VBNC VREF VCMP
+.subckt bias AVDD AVSS IREF VBP VBPC VBN VBNC VREF VCMP VFD
 
 * ============================================================================
 * Master and cascode bias
@@ -46,11 +46,13 @@ XMP3   P3    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=
 XMP3C  VREF  VBPC  P3    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 XMP4   P4    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 XMP4C  VCMP  VBPC  P4    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
-* feeds of the two preamp followers, whose drains sit on VCMP
+* follower drain level, three units: the two preamp followers and a stack
 XMP5   P5    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
-XMP5C  VCMP  VBPC  P5    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP5C  VFD   VBPC  P5    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 XMP6   P6    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
-XMP6C  VCMP  VBPC  P6    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP6C  VFD   VBPC  P6    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP7   P7    VBP   AVDD  AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=8  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
+XMP7C  VFD   VBPC  P7    AVDD  sky130_fd_pr__pfet_01v8 W=6.25 L=1  as=1.8125 ad=1.8125 ps=13.08  pd=13.08
 
 * ============================================================================
 * nfet bias lines
@@ -74,6 +76,15 @@ XMN3   VREF  VREF  AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=200  L=0.5 as=58   ad=5
 * Same device, current and source voltage as the preamp followers, and
 * 50 um2 so its flicker noise on VCMP stays low
 XMR    VCMP  VCMP  VREF  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16 ad=1.16   ps=8.58   pd=8.58
+* follower drain stack, the VREF diode and the replica at half density
+* It takes the unit that the followers leave and holds VFD at the level of
+* VCMP, so each follower sees the replica's Vds. The followers' drains are
+* kept off VCMP, because the current that charges FOL's capacitance at
+* audio frequencies flowed through the replica into VREF and led the
+* outputs by 33 us at 60 Hz.
+XMRF   VFD   VFD   VRF   AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16 ad=1.16   ps=8.58   pd=8.58
+XMNF   VRF   VRF   AVSS  AVSS  sky130_fd_pr__nfet_01v8 W=100  L=0.5 as=29   ad=29     ps=200.58 pd=200.58
+
 * kickback reservoir, ten preamp units
 * Both comparators kick VCMP while the preamp output that they compare it
 * with sits on a far lower impedance. With 0.1 pF here the channel tripped
@@ -96,5 +107,8 @@ C_wire_P3    P3    AVSS 1f
 C_wire_P4    P4    AVSS 1f
 C_wire_P5    P5    AVSS 1f
 C_wire_P6    P6    AVSS 1f
+C_wire_P7    P7    AVSS 1f
+C_wire_VFD   VFD   AVSS 3f
+C_wire_VRF   VRF   AVSS 1f
 
 .ends bias

@@ -7,9 +7,9 @@
 .subckt powder_lag AVDD AVSS IREF MIC_A MIC_B CLK RST_N TEST SIGN_A SIGN_B
 
 Xmux   AVDD AVSS TEST MIC_A MIC_B INA INB                           testmux
-Xbias  AVDD AVSS IREF VBP VBPC VBN VBNC VREF VCMP                   bias
+Xbias  AVDD AVSS IREF VBP VBPC VBN VBNC VREF VCMP VFD               bias
 Xpre   AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF
-+      VCMP PWA PWB                                           preamp_pair
++      VFD PWA PWB                                            preamp_pair
 Xwells AVSS VREF PWA PWB                                           preamp_wells
 Xcmpa  AVDD AVSS CLK OUTA VCMP SIGN_A                               comparator
 Xcmpb  AVDD AVSS CLK OUTB VCMP SIGN_B                               comparator

@@ -2,7 +2,7 @@
 * preamp.spice             20 dB capacitive-feedback microphone preamplifier
 * ----------------------------------------------------------------------------
 
-.subckt preamp AVDD AVSS IN OUT RST RSTB VBP VBPC VBN VBNC VREF VCMP MIDN
+.subckt preamp AVDD AVSS IN OUT RST RSTB VBP VBPC VBN VBNC VREF VFD MIDN
 
 * ============================================================================
 * Amplifier
@@ -86,7 +86,10 @@ XMLT4  LT3  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0
 * low-pass capacitor, about 40 pF of gate
 XMLC   AVSS LP   AVSS AVSS  sky130_fd_pr__nfet_01v8 W=10   L=10   m=48   as=0 ad=0 ps=0 pd=0
 * fast-start bypass, closed while RST is high
-XMLS   LP   RST  OUT  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+* A transmission gate, because an nfet alone barely conducts at ss_cold
+* with both ends near 1 V and left LP far from OUT after a 1 ms reset.
+XMLS   LP   RST  OUT  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+XMLSP  LP   RSTB OUT  AVDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42
 
 * ============================================================================
 * DC feedback
@@ -94,9 +97,9 @@ XMLS   LP   RST  OUT  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    as=0.1218 ad=0
 
 * follower, 50 nA
 * 50 um2 and long, so its Vgs tracks the replica in the bias block and
-* varies little over the corners. Its drain is on VCMP, as the replica's
-* is, so both see the same Vds at every supply and under any output swing.
-XMF    VCMP LP   FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
+* varies little over the corners. Its drain is on VFD, a copy of VCMP, so
+* it sees the replica's Vds at every supply and under any output swing.
+XMF    VFD  LP   FOL  AVSS  sky130_fd_pr__nfet_01v8 W=4    L=12.5 as=1.16   ad=1.16   ps=8.58   pd=8.58
 * follower sink, copy of the bias master
 * 1 % wider than the master because it runs at a lower drain voltage
 XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1  L=8    as=2.349  ad=2.349  ps=16.78  pd=16.78
@@ -113,12 +116,12 @@ XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1  L=8    as=2.349  ad=2
 * p-well leak about 2 pS each at ff and 70 C and set the floor of the
 * high-pass corner, so the strips are kept few and short.
 XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.1050 ad=0.1218 ps=0.50   pd=1.42
-XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.1050 ad=0.1218 ps=0.50   pd=1.42
+XMN2   MIDN MIDN FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.2940 ad=0.1218 ps=1.82   pd=1.42
 
 * fast-start switch, closed while RST is high
 * A pfet cannot turn on with both terminals near 0.3 V, so an nfet is used.
 * L = 0.3 gives it twice the channel charge of its dummy.
-XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  as=0.1050 ad=0.1050 ps=0.50   pd=0.50
+XMSW   SUM  RST  FOL  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  as=0.1050 ad=0.2940 ps=0.50   pd=1.82
 * charge dummy, driven in antiphase
 * It takes back the charge that the switch leaves on SUM at release.
 XMSD   SUM  RSTB SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1050 ad=0.1050 ps=0.50   pd=0.50

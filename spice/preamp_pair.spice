@@ -4,7 +4,7 @@
 * PWA and PWB are the p-wells of the pseudo-resistors. They are ports so that
 * the level above can attach their junctions, which extraction leaves out.
 
-.subckt preamp_pair AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF VCMP PWA PWB
+.subckt preamp_pair AVDD AVSS INA INB OUTA OUTB RST_N VBP VBPC VBN VBNC VREF VFD PWA PWB
 
 * reset driver
 * It only drives small switch gates. RST_N comes from the logic supply,
@@ -44,7 +44,7 @@ XMGB   PB   RST  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.
 * Channels
 * ============================================================================
 
-XPA    AVDD AVSS PA  OUTA RST RSTB VBP VBPC VBN VBNC VREF VCMP PWA preamp
-XPB    AVDD AVSS PB  OUTB RST RSTB VBP VBPC VBN VBNC VREF VCMP PWB preamp
+XPA    AVDD AVSS PA  OUTA RST RSTB VBP VBPC VBN VBNC VREF VFD PWA preamp
+XPB    AVDD AVSS PB  OUTB RST RSTB VBP VBPC VBN VBNC VREF VFD PWB preamp
 
 .ends preamp_pair

@@ -12,12 +12,12 @@
 .subckt preamp_wells AVSS VREF PWA PWB
 
 * pseudo-resistor p-wells to their deep n-wells on VREF, kit model pw2dn
-XJPWA  PWA  VREF junction_pw  area=102.73 perim=84.22
-XJPWB  PWB  VREF junction_pw  area=102.73 perim=84.22
+XJPWA  PWA  VREF junction_pw  area=105.64 perim=86.46
+XJPWB  PWB  VREF junction_pw  area=105.64 perim=86.46
 
 * deep n-wells to substrate, one a channel, kit model ps2dn
-XJDNWA AVSS VREF junction_dnw area=200.21 perim=93.02
-XJDNWB AVSS VREF junction_dnw area=200.21 perim=93.02
+XJDNWA AVSS VREF junction_dnw area=205.58 perim=95.26
+XJDNWB AVSS VREF junction_dnw area=205.58 perim=95.26
 
 .ends preamp_wells
 

@@ -119,26 +119,14 @@ def sketch_array(path):
     return sketch.save(path)
 
 
-def sketch_wells(path, second_nwell=False):
-    """NWA: n-well 4 x 2 um. PWA: p-well 5 x 3 um in a deep n-well 1 um
-    larger on every side, with its n-well ring. Channel B: n-well 3 x 1 um,
-    p-well 2 x 6 um."""
+def sketch_wells(path, second_pwell=False):
+    """PWA: p-well 5 x 3 um in a deep n-well 1 um larger on every side, with
+    its n-well ring. PWB: p-well 2 x 6 um alike."""
     sketch = Sketch()
-    for channel, x, nwell, pwell in (("A", 0, (4, 2), (5, 3)), ("B", 100, (3, 1), (2, 6))):
-        w, h = nwell
-        sketch.box("nwell", x, 20, x + w, 20 + h)
-        sketch.box("tap", x + 0.2, 20.2, x + 0.8, 20.8)
-        sketch.box("nsdm", x + 0.1, 20.1, x + 0.9, 20.9)
-        sketch.stack(x + 0.5, 20.5)
-        sketch.label("NW" + channel, x + 0.5, 20.5)
-        if second_nwell and channel == "A":
-            sketch.box("nwell", x + 10, 20, x + 11, 21)
-            sketch.box("m3", x + 0.5, 20.5, x + 10.5, 20.8)
-            sketch.box("tap", x + 10.2, 20.2, x + 10.8, 20.8)
-            sketch.box("nsdm", x + 10.1, 20.1, x + 10.9, 20.9)
-            sketch.stack(x + 10.5, 20.5)
-
-        w, h = pwell
+    wells = [("A", 0, (5, 3)), ("B", 100, (2, 6))]
+    if second_pwell:
+        wells.append(("A", 30, (1, 1)))
+    for channel, x, (w, h) in wells:
         sketch.box("dnwell", x - 1, -1, x + w + 1, h + 1)
         sketch.box("nwell", x - 1.5, -1.5, x, h + 1.5)
         sketch.box("nwell", x + w, -1.5, x + w + 1.5, h + 1.5)
@@ -147,7 +135,10 @@ def sketch_wells(path, second_nwell=False):
         sketch.box("tap", x + 0.2, 0.2, x + 0.8, 0.8)
         sketch.box("psdm", x + 0.1, 0.1, x + 0.9, 0.9)
         sketch.stack(x + 0.5, 0.5)
-        sketch.label("PW" + channel, x + 0.5, 0.5)
+        if x != 30:
+            sketch.label("PW" + channel, x + 0.5, 0.5)
+    if second_pwell:
+        sketch.box("m3", 0.5, 0.4, 30.5, 0.7)
     return sketch.save(path)
 
 
@@ -198,41 +189,40 @@ def test_unit_on_no_summing_node_fails(tmp_path):
 def test_wells_of_a_sketch(tmp_path):
     layout, top = layout_check.read_layout(sketch_wells(tmp_path / "wells.gds"))
     found = layout_check.wells(layout, top)
-    expected = {"NWA": (8, 12), "PWA": (15, 16), "DNWA": (35, 24),
-                "NWB": (3, 8), "PWB": (12, 16), "DNWB": (32, 24)}
+    expected = {"PWA": (15, 16), "DNWA": (35, 24), "PWB": (12, 16), "DNWB": (32, 24)}
     assert set(found) == set(expected)
     for key, (area, perimeter) in expected.items():
         assert found[key] == pytest.approx((area, perimeter), abs=1e-6), key
 
 
 def test_well_net_reaching_two_wells_fails(tmp_path):
-    layout, top = layout_check.read_layout(sketch_wells(tmp_path / "two.gds", second_nwell=True))
-    with pytest.raises(LayoutError, match="NWA"):
+    layout, top = layout_check.read_layout(sketch_wells(tmp_path / "two.gds", second_pwell=True))
+    with pytest.raises(LayoutError, match="PWA"):
         layout_check.wells(layout, top)
 
 
 def test_well_comparison_both_ways():
-    drawn = {"NWA": (3.3264, 9.6), "DNWA": (59.12, 37.56)}
-    assert layout_check.compare_wells(drawn, {"NWA": (3.33, 9.60), "DNWA": (59.12, 37.56)}) == []
-    high = layout_check.compare_wells(drawn, {"NWA": (3.63, 9.60), "DNWA": (59.12, 37.56)})
-    low = layout_check.compare_wells({"NWA": (3.63, 9.6), "DNWA": (59.12, 37.56)},
-                                     {"NWA": (3.33, 9.60), "DNWA": (59.12, 37.56)})
-    assert len(high) == 1 and "NWA: area" in high[0]
-    assert len(low) == 1 and "NWA: area" in low[0]
-    short = layout_check.compare_wells(drawn, {"NWA": (3.33, 9.4), "DNWA": (59.12, 37.56)})
-    assert len(short) == 1 and "NWA: perimeter" in short[0]
-    assert layout_check.compare_wells(drawn, {"NWA": (3.33, 9.6)}) == ["DNWA: drawn, not in the netlist"]
-    assert layout_check.compare_wells({"NWA": (3.3264, 9.6)}, {"NWA": (3.33, 9.6), "PWA": (1, 1)}) \
-        == ["PWA: in the netlist, not drawn"]
+    drawn = {"PWA": (102.7316, 84.22), "DNWA": (200.21, 93.02)}
+    assert layout_check.compare_wells(drawn, {"PWA": (102.73, 84.22), "DNWA": (200.21, 93.02)}) == []
+    high = layout_check.compare_wells(drawn, {"PWA": (103.03, 84.22), "DNWA": (200.21, 93.02)})
+    low = layout_check.compare_wells({"PWA": (103.03, 84.22), "DNWA": (200.21, 93.02)},
+                                     {"PWA": (102.73, 84.22), "DNWA": (200.21, 93.02)})
+    assert len(high) == 1 and "PWA: area" in high[0]
+    assert len(low) == 1 and "PWA: area" in low[0]
+    short = layout_check.compare_wells(drawn, {"PWA": (102.73, 84.02), "DNWA": (200.21, 93.02)})
+    assert len(short) == 1 and "PWA: perimeter" in short[0]
+    assert layout_check.compare_wells(drawn, {"PWA": (102.73, 84.22)}) == ["DNWA: drawn, not in the netlist"]
+    assert layout_check.compare_wells({"PWA": (102.7316, 84.22)}, {"PWA": (102.73, 84.22), "PWB": (1, 1)}) \
+        == ["PWB: in the netlist, not drawn"]
 
 
 def test_netlist_wells_are_read_and_garbled_lines_fail(tmp_path):
     good = tmp_path / "good.spice"
-    good.write_text("XJNWA  AVSS NWA  junction_nw  area=3.33  perim=9.60\n"
-                    "* comment\nXJDNWB AVSS VREF junction_dnw area=59.12 perim=37.56\n")
-    assert layout_check.netlist_wells(good) == {"NWA": (3.33, 9.6), "DNWB": (59.12, 37.56)}
+    good.write_text("XJPWA  PWA  VREF junction_pw  area=102.73  perim=84.22\n"
+                    "* comment\nXJDNWB AVSS VREF junction_dnw area=200.21 perim=93.02\n")
+    assert layout_check.netlist_wells(good) == {"PWA": (102.73, 84.22), "DNWB": (200.21, 93.02)}
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text("XJNWA  AVSS NWA  junction_nw  perim=9.60\n")
+    garbled.write_text("XJPWA  PWA  VREF junction_pw  perim=84.22\n")
     with pytest.raises(LayoutError):
         layout_check.netlist_wells(garbled)
     with pytest.raises(OSError):
@@ -286,4 +276,4 @@ def test_swapped_input_units_are_caught(tmp_path):
 def test_wrong_well_area_is_caught(drawn, tmp_path):
     netlist = planted_copy(tmp_path, "spice/preamp_wells.spice", "well_area_wrong.patch")
     errors = layout_check.compare_wells(layout_check.wells(*drawn), layout_check.netlist_wells(netlist))
-    assert len(errors) == 1 and errors[0].startswith("NWB: area")
+    assert len(errors) == 1 and errors[0].startswith("PWB: area")

@@ -156,8 +156,9 @@ def centroid_spread(found, roles=("INA", "INB", "OUTA", "OUTB")):
 # ============================================================================
 
 def wells(layout, top):
-    """Area (um2) and perimeter (um) of each channel's n-well on MID, p-well on
-    MIDN and deep n-well, keyed as in preamp_wells.spice (NWA, PWA, DNWA, ...)."""
+    """Area (um2) and perimeter (um) of each channel's p-well on MIDN and of
+    the deep n-well that holds it, keyed as in preamp_wells.spice (PWA, DNWA,
+    PWB, DNWB)."""
     names = ["dnwell", "nwell", "diff", "tap", "nsdm", "psdm", "poly", "licon", "li",
              "mcon", "m1", "via1", "m2", "via2", "m3", "m3_label"]
     l2n, r = _extractor(layout, top, names)
@@ -188,7 +189,7 @@ def wells(layout, top):
     dnwells = list(r["dnwell"].merged().each())
     found = {}
     for channel in "AB":
-        for kind, layer in (("NW", r["nwell"]), ("PW", pwell)):
+        for kind, layer in (("PW", pwell),):
             net = circuit.net_by_name(kind + channel)
             if net is None:
                 raise LayoutError(f"no net labelled {kind}{channel}")

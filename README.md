@@ -92,9 +92,9 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a fi
 |---|---|---|
 | bias | `spice/bias.spice` | Cascoded PMOS mirror from IREF, VREF from a replica referred to AVSS, VCMP from VREF through a replica of the preamp's follower |
 | ota | `spice/ota.spice` | Current-mirror OTA, pfet_01v8 input pair, 0.5 uA tail, cascoded output branches |
-| preamp | `spice/preamp.spice` | Capacitive-feedback preamp of 20 dB, DC feedback through an NMOS follower fed from OUT and a symmetric pseudo-resistor, fast-start switch |
+| preamp | `spice/preamp.spice` | Capacitive-feedback preamp of 20 dB. Its DC feedback runs from OUT through a slew-limited transconductance follower (LP), an NMOS follower and an nfet pseudo-resistor to the summing node. A fast-start switch with a charge dummy completes it |
 | preamp_pair | `spice/preamp_pair.spice` | Two preamps, their reset driver and the input hold that cuts each input from its pin in reset, the matched pair that is drawn as one layout |
-| preamp_wells | `spice/preamp_wells.spice` | Junctions of the pseudo-resistor wells and deep n-wells at their drawn areas, which extraction leaves out |
+| preamp_wells | `spice/preamp_wells.spice` | Junctions of the pseudo-resistor p-wells and their deep n-wells at their drawn areas, which extraction leaves out |
 | comparator | `spice/comparator.spice` | StrongARM latch with NAND SR latch and output buffer, referred to VCMP |
 | testmux | `spice/testmux.spice` | Transmission gates with break-before-make control, a matching dummy on channel A |
 | powder_lag | `spice/powder_lag.spice` | Top level of the analog front end |
@@ -102,19 +102,21 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a fi
 | pcc_cosim | `rtl/pcc_cosim.sv` | Wrapper that runs the loop in ngspice through d_cosim and Verilator |
 | front_end_model | `model/front_end.sv` | Real-number model of the front end for the loop's own benches, the tester's procedure and the long records |
 
-Each pseudo-resistor is a pfet pair in an n-well that follows the higher of its ends and an nfet pair in a p-well that follows the lower, so no junction on the summing node is reverse-biased. The p-wells sit in deep n-wells on VREF. The wells' own junctions to the substrate and to the deep n-well leak at 70 C about as much as the pseudo-resistor carries, so they are simulated in every view through the well ports NWA, PWA, NWB and PWB of the pair, and the nfet pair is wide enough (W/L = 1/4) to hold the output within 2 mV of VCMP at ss_hot.
+The DC feedback must stay linear while the output swings by 0.5 V, because any element that rectifies a loud tone moves the output's mean away from VCMP and leaves the channel deaf to a quiet one. OUT therefore does not drive the follower directly. A unity-gain transconductance follower with a tail of about 80 pA charges about 40 pF of gate capacitance on LP, so LP carries the mean of OUT and a loud tone slews it by a few tens of millivolts, symmetrically about the tone's mean. The NMOS follower's gate is LP and its drain is on VCMP, as the replica's in the bias block is, and FOL, one follower Vgs below LP, moves by millivolts where it used to clip at AVSS on every loud trough. The pseudo-resistor is one nfet pair in an isolated p-well that follows the lower of SUM and FOL. Its deep n-well sits on VREF, the DC level of both ends, so the p-well junction carries no current at rest. No n-well floats on a signal node. The junctions of the p-well and the deep n-well are simulated in every view through the well ports PWA and PWB of the pair.
+
+The fast-start switch joins SUM to FOL while RST_N is low, and a bypass switch joins LP to OUT. A dummy of half the switch's channel, driven in antiphase by RSTB, takes back the charge that the switch leaves on SUM at the release.
 
 While RST_N is low each preamp input is cut from its pin by an nfet switch and clamped to AVSS, so the fast-start switch stores the level of a quiet input whatever the pins carry. The inputs reconnect a few nanoseconds after the switches open. A DC level on a pin against AVSS is not removed and is then left to the pseudo-resistor, whose time constant is seconds.
 
 ### 4.1 Layout
 
-The preamp pair is drawn by `layout/preamp_pair.tcl`, a Magic script that places the kit's device generators and wires them, and `make` writes `build/gds/preamp_pair.gds` from it. The figure below was drawn by `make layout-png` from that GDS.
+The preamp pair is drawn by `layout/preamp_pair.tcl`, a Magic script that places the kit's device generators and wires them, and `make` writes `build/gds/preamp_pair.gds` from it. The pseudo-resistor, the fast-start switch and its dummy are drawn by the script itself as one n-diffusion strip crossed by their gates, so that SUM and FOL each sit on short diffusions shared by two gates. Their junctions to the p-well set the floor of the high-pass corner at 70 C. The figure below was drawn by `make layout-png` from that GDS.
 
 ![Preamp pair layout](doc/preamp_pair_layout.png)
 
 The 66 capacitor units of both channels form one array of 11 by 7 slots in a ring of dummies. Each active row holds the units of one channel. Counting rows upward from the centre row, channel A takes rows -3, 1 and 2 and channel B rows -2, -1 and 3, the middle unit of each row is a feedback unit, and the centre row is dummies. The input and feedback units of each channel therefore share the array's centroid. The plates are mirrored about the array's vertical axis, so a half turn about the centre maps every active unit and strap of one channel onto its counterpart in the other. Each row is strapped from its own channel's side, in metal 2 under the bottom plates and metal 5 over the top plates, so no strap of one channel passes under or over a unit of the other.
 
-Everything outside the array is mirrored about its vertical axis. The reset and input-connect drivers are drawn once on that axis between the array and the bus, and both channels take RST and CONN from the bus. The two OTAs have their input pairs on one line. Matched devices stand in ABBA rows of separate devices, each in its own guard ring, with a dummy of the same size at either end of each group whose terminals are all on its supply. AVSS alone taps the substrate. The pair measures 678.6 by 174.0 um (118,100 um2, reported, not bound).
+Everything outside the array is mirrored about its vertical axis. The reset, input-connect and RSTB drivers are drawn once on that axis between the array and the bus, and both channels take RST, RSTB and CONN from the bus. Each channel's low-pass capacitor is a row of six gate capacitors between its devices and the bus. The two OTAs have their input pairs on one line. Matched devices stand in ABBA rows of separate devices, each in its own guard ring, with a dummy of the same size at either end of each group whose terminals are all on its supply. AVSS alone taps the substrate. The pair measures 1053.5 by 178.0 um (187,500 um2, reported, not bound).
 
 ## 5 Verification
 
@@ -133,14 +135,17 @@ Every row of the specification has a bench in `benches/`, a plain ngspice deck. 
 | `lock.sp` | lock | Whole circuit, test mode, 397 Hz through 10 kOhm, PDEL = +10, G = 1, 14 ms, mean code of the last 5 ms |
 | `supply.sp` | supply_step, supply_ripple | 5 mVpp of 100 Hz on AVDD, then a 50 mV drop in 10 us |
 | `burst.sp` | burst | Three periods of 100 mVpp at 60 Hz, then 5 mVpp |
-| `release.sp` | release_settle, release_delay | RST_N released at the common peak of tones already running (60 Hz at 100 mVpp with 150 Hz at 20 mVpp, and the reverse), against a run released with quiet inputs |
+| `release.sp` | release_settle, release_delay, release_step | RST_N released at the common peak of tones already running (60 Hz at 100 mVpp with 150 Hz at 20 mVpp, and the reverse), against a run released with quiet inputs; then a quiet release, whose step of each output against VCMP is the mean over 200 us from 300 us after the release less the mean over 200 us before it |
+| `sustained.sp` | sustained_shift | 0.5 s of 100 mVpp at 60 Hz on MIC_A and 500 Hz on MIC_B from a quiet release, mean of each output against VCMP over the last 50 ms |
+| `band.sp` | skew_60, skew_500 | Phase delay of each channel from its own pin at 60 and 500 Hz, AC at the operating point; `make band-check` runs the three worst samples at ff_hot again as 0.5 s transients at 60 Hz |
+| `crosstalk.sp` | crosstalk_delay | 5 mVpp at 150 Hz on one channel and 100 mVpp at 60 Hz on the other, each way, against runs without the loud tone; shift of the quiet channel's mean delay, and the largest shift of a rise and fall pair |
 | `pair.sp` | pair_gain | The drawn pair alone at 150 Hz, 1 kOhm sources, biased by the bias block and loaded by the comparators |
 | `model/model_bench.py` (command) | testmode, agreement, tracking | At each corner, AC and .noise of the front end on transistors give each channel's gain, corners, phase delay and noise. The real-number model (`model/front_end.sv`) with those parameters and the loop RTL then runs in Icarus: test mode at 150 Hz, PDEL = +10, G = 4, offsets apart by one sigma of their difference; its own 150 Hz phase delay against the transistors'; 60 to 200 Hz noise at D = 0 |
 | `tests/logic/run_logic.sh` (command) | logic_bench, logic_reset | Self-checking loop bench around the model in Icarus (every PDEL at every G, normal-mode delays, both ends of the code range, GSEL and RST_N changed mid-run, CODE in reset) and a reset test that counts unknown output bits |
 
 The benches feed signals and clocks through 1 kOhm with real edges and load each block with its next stage. The clock's 100 ns edges are drawn in 20 ns pieces (`benches/clock.spice`), because across a single straight edge ngspice let the latches flip (design failure note on latch flips). Every transient uses the KLU solver and .noise the sparse one, which alone supports it. The whole-circuit benches start their tones at the release of RST_N. ngspice has no periodic noise analysis, so the noise figure is the .noise estimate of the front end held static. Every deck prints its own CPU time, and `make test` prints a table of them after the sign-off runs.
 
-Five planted faults, each a patch in `tests/faults/` that the sign-off tool applies to a copy, check that the benches catch a designer's slip: the bias's VCMP replica tied to AVSS (row output_dc), one of channel A's feedback capacitor units drawn as an input unit (row gain, through the rebuilt layout), an input pair's n-well tied to AVDD in the layout and a pseudo-resistor's well tied to AVDD in the schematic (both LVS, in the pair's configuration), and the loop's two code roundings swapped (row logic_bench).
+Five planted faults, each a patch in `tests/faults/` that the sign-off tool applies to a copy, check that the benches catch a designer's slip: the bias's VCMP replica tied to AVSS (row output_dc), one of channel A's feedback capacitor units drawn as an input unit (row gain, through the rebuilt layout), an input pair's n-well tied to AVDD in the layout and the pseudo-resistor's body tied to AVSS in the schematic (both LVS, in the pair's configuration), and the loop's two code roundings swapped (row logic_bench).
 
 The crossed corners that the specification's ranges allow (ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, sf and fs at 1.62 V and both temperatures, tt with res and cap high and low, and AVDD and DVDD apart) are run outside CI by `make crossed`, and their figures are in `doc/crossed_corners.rst`.
 
