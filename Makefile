@@ -25,7 +25,7 @@ DEMO_TABLE  := $(DEMO_RUN)/spec/demo/tt/demo.txt
 
 demo:
 	@echo "demo: test mode at tt on the extracted pair, 397 Hz, PDEL = +10, G = 1"
-	@echo "demo: about 10 minutes on a fresh clone, the builds included, then the code every millisecond"
+	@echo "demo: about 15 to 20 minutes on a fresh clone, the builds included, then the code every millisecond"
 	@$(MAKE) --no-print-directory build/pcc_cosim.so build/gds/preamp_pair.gds
 	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' '' '[[bench]]' 'name = "demo"' 'deck = "benches/demo.sp"' \
 	    'post = "python3 tools/measure.py lock $$SIGNOFF_DIR/demo.txt --supply $$SIGNOFF_DVDD --target 10 --window 1e-3"' \

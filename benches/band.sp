@@ -8,8 +8,10 @@ powder-lag channel skew at the band edges, 60 and 500 Hz
 * At ss_cold the operating point of every mismatch sample is found only by
 * gmin stepping, and for a few samples it fails, whatever the step, so that
 * ngspice falls back to a transient operating point with the bias off. The
-* operating point is therefore checked first, and a lost one is searched
-* again in gmin steps of 2 rather than 10, which failed on other samples.
+* gain of the sweep is therefore checked, and a lost operating point is
+* searched again in gmin steps of 2 rather than 10, which failed on other
+* samples. Checking the sweep rather than a separate operating point saves
+* one gmin search a run.
 
 .include ../spice/powder_lag.spice
 
@@ -39,15 +41,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point, searched again if lost
-op
-let lost = v(xdut.vcmp) lt 0.5 or abs(v(xdut.outa) - v(xdut.vcmp)) gt 0.05 or abs(v(xdut.outb) - v(xdut.vcmp)) gt 0.05
-if lost
-  option gminfactor=2
-end
-
 * ngspice leaves out the end point of a two-point linear sweep
 ac lin 3 60 500
+
+* a lost operating point shows as a gain far under 10, and is searched again
+let lost = vm(xdut.outa)[1] lt 5 or vm(xdut.outb)[1] lt 5
+if lost
+  option gminfactor=2
+  ac lin 3 60 500
+end
 wrdata band.txt v(xdut.outa) v(mic_a) v(xdut.outb) v(mic_b)
 shell python3 $ROOT/tools/bench_cpu.py --ngspice
 .endc

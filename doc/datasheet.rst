@@ -104,12 +104,13 @@ The figures of Section 4 hold under the following conditions.
 =========
 
 The following table gives each row of the specification at every corner
-that it names, from one run of `make test` (`.ci/run`) on a clean clone of
-commit c9cffff on 2026-12-20 (view: extracted). Both configurations signed
-off with SIGNOFF PASS. The corners are tt (1.80 V,
-27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V,
-70 C). Mismatch rows give the statistic of 30 fixed-seed samples, and rows
-with two channels give the worse.
+that it names, from one run of `.ci/run` on a clean clone of commit bd9333c
+on 2026-12-21 (view: extracted), except the agreement row, which is from
+`signoff sim` of the model bench on the commit that follows it, whose model
+takes its high-pass corner from the phase at 60 Hz. The corners are tt
+(1.80 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot
+(1.98 V, 70 C). Mismatch rows give the statistic of 30 fixed-seed samples,
+and rows with two channels give the worse.
 
 .. list-table::
    :header-rows: 1
@@ -124,56 +125,56 @@ with two channels give the worse.
      - Unit
    * - Gain at 150 Hz
      - 19 to 21
-     - 19.879
-     - 19.882
-     - 19.892
-     - 19.873
+     - 19.967
+     - 19.969
+     - 19.973
+     - 19.967
      - dB
    * - Skew, abs(mean) + 3 sigma
      - 10
-     - 0.11
-     - 0.13
-     - 0.42
-     - 1.46
+     - 0.15
+     - 0.18
+     - 0.24
+     - 0.39
      - us
    * - Offset sigma, channel A
      - 1
-     - 0.41
-     - 0.43
-     - 0.40
-     - 0.42
+     - 0.22
+     - 0.24
+     - 0.23
+     - 0.24
      - mV
    * - Offset sigma, channel B
      - 1
-     - 0.41
-     - 0.41
-     - 0.41
-     - 0.44
+     - 0.26
+     - 0.28
+     - 0.25
+     - 0.24
      - mV
    * - Input noise, 60 to 500 Hz
      - 20
-     - 13.64
-     - 13.68
-     - 13.36
+     - 13.29
+     - 13.35
+     - 13.05
      - not stated
      - uVrms
    * - Phase margin
      - 60 min
-     - 75.9
-     - 77.3
-     - 76.3
-     - 73.9
+     - 76.6
+     - 77.9
+     - 76.8
+     - 74.7
      - deg
    * - Start-up
      - 10
-     - 0.14
-     - 0.16
-     - 0.14
-     - 0.12
+     - 0.28
+     - 0.34
+     - 0.26
+     - 1.04
      - ms
    * - Analog supply power
      - 12
-     - 6.05
+     - 6.15
      - not stated
      - not stated
      - not stated
@@ -192,18 +193,25 @@ with two channels give the worse.
      - not stated
      - not stated
      - code
+   * - Model phase delay against the transistors
+     - 3
+     - 0.54
+     - 0.55
+     - 0.74
+     - 0.93
+     - us
    * - Output against VCMP
      - 2
-     - 0.03
-     - 0.02
-     - 0.86
-     - 0.42
+     - 0.19
+     - 0.31
+     - 0.26
+     - 0.54
      - mV
 
 The noise row is stated at tt and the slow corners, power and lock at tt
-only. The project's own rows (supply step and ripple, burst, release with
-sound) are listed in Section 3 of the README, all met. The model rows are in
-Section 5.
+only. The project's own rows are listed in Section 3 of the README, all met.
+Start-up at ff_hot reads the release of RST_N at 1 ms, because the outputs
+are already settled in reset. The model rows are in Section 5.
 
 5 Model
 =======
@@ -220,6 +228,16 @@ the corner (AC and .noise, extracted pair) and then runs the model with the
 loop in Icarus. The channels' offsets are set apart by one sigma of their
 difference, taken from the offset rows of the sign-off run of commit
 e77b495 (0.49 mV at tt, ss_cold and ss_hot, 0.56 mV at ff_hot).
+
+The preamp's DC loop holds a low-pass, so its response falls below the 3 dB
+corner faster than a first-order high-pass and leads the band far less
+than one of the same corner would. The model's high-pass corner is
+therefore the one that gives the transistors' phase at 60 Hz with the
+measured low-pass corner (0.13 Hz at ff_hot, against a 3 dB corner of
+0.47 Hz; `signoff sim` of the model bench after commit bd9333c). With the
+3 dB corner the model led the transistors by 3.38 us at 150 Hz at ff_hot.
+The figures of the table below and of Sections 6 and 9 come from the
+earlier preamp and were not run again.
 
 The following table gives the model rows at every corner, from the
 sign-off run of commit c9cffff (view: model, with parameters from the
@@ -417,8 +435,8 @@ figures from the sign-off run of commit c9cffff.
      - 421 s on four threads, 976 CPU seconds
 
 Setup slack is thousands of nanoseconds at both corners, because the logic
-runs at 50 kHz. The drawn preamp pair measures 678.6 by 174.0 um
-(118,100 um2). The bias, comparators and test multiplexer are not drawn.
+runs at 50 kHz. The drawn preamp pair measures 1053.5 by 178.0 um
+(187,500 um2). The bias, comparators and test multiplexer are not drawn.
 Both areas are reported, not bound.
 
 The loop's own bench (`tests/logic`, Icarus) checks every PDEL from -16 to
@@ -538,19 +556,20 @@ whole code as well and adds the offset dead band of Section 6.
 
 The following behaviour was seen in the runs named and is not mended.
 
-- The high-pass corner rises to 1.75 Hz at ff_hot and to 1.95 Hz at sf,
-  1.62 V and 70 C (crossed-corner run on commit a81a587, extracted), above
-  the plan's 0.5 Hz, because the pseudo-resistor's nfet pair was made
-  strong enough to carry the leakage of its wells. The skew row still holds
-  with 1.46 us.
-- After three periods of 100 mVpp at 60 Hz, the mean of an output in the
-  following 5 mVpp tone lies 10.6 mV from VCMP at ff_hot, 85% of the
-  project's own 12.5 mV limit (sign-off run, extracted).
-- The summing nodes of the two channels couple by about 0.27 pF in the
-  capacitor array. A loud 60 Hz tone on one channel moves the other's 150 Hz
-  delay by about 1.2 us (release bench, extracted, tt).
-- Channel B's gain lies 0.025 to 0.03 dB under channel A's at every corner
-  (extracted).
+- A loud tone that starts after a quiet spell moves the output's mean for
+  about a second, because LP slews after the tone's first half cycles and
+  the DC loop follows it at the high-pass rate. With 100 mVpp at 60 Hz
+  the mean read 4.5 mV from VCMP after 0.5 s at ff_hot (sustained bench,
+  extracted; `.ci/run` on commit bd9333c).
+- The residue of the DC loop under a loud tone is a fraction of the tone's
+  amplitude set by the asymmetry of the low-pass follower's two saturated
+  currents, so it varies with mismatch. Four mismatch samples at ff_hot gave
+  up to 8.9 mV after 0.5 s, static offsets included (`signoff sim` of the
+  sustained bench on the schematic of an earlier state of the drawn circuit,
+  with the same low-pass devices; not run on the extracted pair).
+- The high-pass corner reaches 0.47 Hz at ff_hot, close to the plan's
+  0.5 Hz, because the junctions of SUM and FOL to the pseudo-resistor's
+  p-well conduct at 70 C.
 - The comparators' offset depends on the clock's edge rate. With 10 ns
   edges instead of 100 ns, six tt mismatch samples gave offset sigmas of
   0.97 mV (A) and 0.76 mV (B), against 0.49 and 0.26 mV for the same six

@@ -406,3 +406,90 @@ following CPU time per bench, summed over its runs.
      - 257
      - 56.2
 
+
+5 Review of the signed-off design
+=================================
+
+With every row of the specification met on the extracted pair of commit
+9b79cd5, the design was read and simulated again outside CI, on cases that
+no row covered, on the layout and its extracted netlist, and on the loop and
+the tester's read on the model. The following table lists the findings that
+concern the preamp, its layout and the first command, with the mend and the
+run that now covers each. The offset trim and the fine read of the same
+review (its cases on the offset difference, the tester's whole-code read, the
+clock edge, the model's typed-in offsets and CI time) are not built yet.
+Results are from the sign-off run of `.ci/run` on a clean clone of commit
+bd9333c (extracted pair) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 25
+     - 100 mVpp at 500 Hz on one input and 60 Hz on the other from a quiet
+       release. FOL clipped at AVSS on the lower half of the 1 Vpp output
+       and the output means walked: +155 mV at ff_hot and +24 mV at tt after
+       0.5 s (extracted pair of 9b79cd5).
+     - high
+     - A slew-limited transconductance follower drives the follower's gate,
+       so FOL moves by millivolts. Follower drain on VFD, a copy of VCMP.
+       nfet pseudo-resistor alone, in one diffusion strip with the switch
+       and its dummy (design failure note on the rectifying DC feedback).
+     - sustained.sp at every corner, row sustained_shift: 4.49 mV at ff_hot, 1.24 mV at tt (limit 5 mV)
+   * - 26
+     - 60 Hz skew from a high-pass corner of 1.76 Hz at ff_hot: 8.80 us by
+       AC, 7.51 us by transient (30 samples).
+     - medium
+     - High-pass corner under 0.5 Hz at every corner: 0.47 Hz at ff_hot, 0.24 Hz at ss_hot, 0.027 Hz at tt, 0.0032 Hz at ss_cold (gain bench).
+     - band.sp, rows skew_60 and skew_500 (30 samples at every corner):
+       skew_60 6.51 us at ff_hot, 3.70 us at ss_hot, skew_500 0.18 us;
+       `make band-check` was not run on this pair
+   * - 29
+     - 5 mVpp at 150 Hz beside 100 mVpp at 60 Hz on the other channel moved
+       the quiet channel's mean delay by 0.9 us at ff_hot and single rise
+       and fall pairs by up to 21 us.
+     - medium
+     - With the new DC feedback the path was the follower's drain. With the
+       drain on VCMP, the current that charges FOL's capacitance reached
+       VREF through the replica, the non-inverting input of both OTAs. The
+       drain is now on VFD, held by a stack of its own that feeds nothing
+       else.
+     - crosstalk.sp at every corner, both directions, row crosstalk_delay:
+       0.0009 us worst (limit 1 us); single pairs moved at most 0.15 us in a
+       targeted run of the same circuit
+   * - 30
+     - Channel A's gain 0.30% above B's on the extracted pair, from routing
+       that was not mirrored and drivers beside channel A.
+     - medium
+     - Pair redrawn mirrored about the array's axis, one channel a capacitor
+       row with its straps on its own side, drivers on the axis, dummies at
+       the ends of matched groups.
+     - pair.sp, row pair_gain_match (tt): -0.00012 dB (limit 0.01 dB)
+   * - 31
+     - A swap of one INA and one INB unit passed every check, and the well
+       areas were checked only against the script's own rectangles.
+     - medium
+     - Layout tests read the GDS with KLayout: common centroid of the four
+       unit roles, and each well's area and perimeter against the junction
+       netlist.
+     - tests/test_layout.py in `make test`: both pass on the drawn pair and
+       fail on their planted copies
+   * - 32
+     - `make demo` stopped on a fresh clone for want of the GDS, and ran
+       10 min 52 s without output.
+     - high
+     - The demo builds what it needs, states its run time and runs a 10 ms
+       deck that prints the code every millisecond.
+     - make demo on a fresh clone: 9 min 40 s, code 10 from 8.1 ms, mean
+       10.02 over the last millisecond (tt, extracted, commit a077d8a)
+   * - 38
+     - The fast-start switch's release step, about 9 mV at the output at tt,
+       is stored by a trim and then decays at each channel's own rate.
+     - medium
+     - Dummy of half the switch's channel on SUM driven in antiphase.
+     - release.sp, quiet release, row release_step: 0.83 mV at ff_hot, 0.52 mV at tt (limit 1 mV)

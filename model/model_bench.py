@@ -35,6 +35,7 @@ OFFSET_SIGMA_MV = {
 }
 
 TONE_HZ      = 150.0
+BAND_LOW_HZ  = 60.0
 RELEASE_US   = 100.0
 RECORD_MS    = 500.0
 # The comparators sample every 20 us, and a 5 us model step keeps the
@@ -79,10 +80,15 @@ def _level_crossing(frequency, magnitude_db, level, below, above):
     return 10 ** (math.log10(frequency[low]) + share * (math.log10(frequency[high]) - math.log10(frequency[low])))
 
 
-def response_figures(frequency, response, tone_hz=TONE_HZ):
+def response_figures(frequency, response, tone_hz=TONE_HZ, band_low_hz=BAND_LOW_HZ):
     """Gain at the tone, high-pass and low-pass corners (3 dB under the gain
     at the tone) and phase delay at the tone of an inverting channel whose
-    complex response is output over input."""
+    complex response is output over input. Also the corner of the first-order
+    high-pass that, with the low-pass corner, gives the channel's phase at
+    the band's lower edge (highpass_phase_hz, 0 where the channel lags there
+    more than its low-pass explains). The preamp's DC loop holds a low-pass,
+    so its response falls below the 3 dB corner faster than a first-order
+    high-pass and leads the band far less than one of the same corner."""
     frequency = numpy.real(numpy.asarray(frequency))
     response = numpy.asarray(response, dtype=complex)
     if len(frequency) < 3 or len(frequency) != len(response):
@@ -110,7 +116,14 @@ def response_figures(frequency, response, tone_hz=TONE_HZ):
         raise BenchError(f"the gain does not fall 3 dB below {tone_hz:g} Hz within the sweep")
     if lowpass is None:
         raise BenchError(f"the gain does not fall 3 dB above {tone_hz:g} Hz within the sweep")
+    if not frequency[0] < band_low_hz < tone_hz:
+        raise BenchError(f"the AC sweep does not hold the band edge {band_low_hz:g} Hz below the tone")
+    edge_phase = float(numpy.interp(math.log10(band_low_hz), log_frequency, phase))
+    edge_phase = (edge_phase + math.pi) % (2 * math.pi) - math.pi
+    edge_lead = edge_phase + math.atan(band_low_hz / lowpass)
+    highpass_phase = band_low_hz * math.tan(edge_lead) if edge_lead > 0 else 0.0
     return {"gain_db": gain_db, "highpass_hz": float(highpass), "lowpass_hz": float(lowpass),
+            "highpass_phase_hz": float(highpass_phase),
             "delay_us": -tone_phase / (2 * math.pi * tone_hz) * 1e6}
 
 
@@ -491,7 +504,7 @@ def model_parameters(channels, offset_sigma_mv, noise_uvrms):
     """Top parameters of the testbench, as iverilog -P takes them."""
     values = {
         "GAIN_A_DB": channels["a"]["gain_db"], "GAIN_B_DB": channels["b"]["gain_db"],
-        "HIGHPASS_A_HZ": channels["a"]["highpass_hz"], "HIGHPASS_B_HZ": channels["b"]["highpass_hz"],
+        "HIGHPASS_A_HZ": channels["a"]["highpass_phase_hz"], "HIGHPASS_B_HZ": channels["b"]["highpass_phase_hz"],
         "LOWPASS_A_HZ": channels["a"]["lowpass_hz"], "LOWPASS_B_HZ": channels["b"]["lowpass_hz"],
         "OFFSET_A_MV": offset_sigma_mv / 2, "OFFSET_B_MV": -offset_sigma_mv / 2,
         "NOISE_UVRMS": noise_uvrms,
@@ -564,6 +577,7 @@ def bench():
         for key in ("gain_db", "highpass_hz", "lowpass_hz", "delay_us", "noise_uvrms"):
             stem, unit = key.split("_")
             figures.append((f"{stem}_{name}_{unit}", channels[name][key]))
+        figures.append((f"highpass_phase_{name}_hz", channels[name]["highpass_phase_hz"]))
     noise_uvrms = max(channels[name]["noise_uvrms"] for name in "ab")
     figures.append(("noise_uvrms", noise_uvrms))
     figures.append(("offset_sigma_mv", OFFSET_SIGMA_MV[corner]))

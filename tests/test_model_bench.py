@@ -53,6 +53,31 @@ def test_response_figures_known_preamp():
     assert figures["delay_us"] == pytest.approx((lag - lead) * 1e6, abs=0.02)
 
 
+def test_phase_corner_of_a_first_order_preamp_is_its_corner():
+    frequency = sweep()
+    for corner in (0.5, 2.0):
+        figures = model_bench.response_figures(frequency, preamp(frequency, highpass=corner, lowpass=80e3))
+        assert figures["highpass_phase_hz"] == pytest.approx(corner, rel=0.02)
+
+
+def test_phase_corner_of_a_loop_with_a_low_pass_lies_under_its_3_db_corner():
+    # an integrator of 0.3 Hz closed through a 5 Hz low-pass falls 3 dB near
+    # 0.3 Hz, but at 60 Hz leads far less than a first-order high-pass would
+    frequency = sweep()
+    s = 2j * math.pi * frequency
+    loop = 1 / ((s / (2 * math.pi * 0.3)) * (1 + s / (2 * math.pi * 5.0)))
+    response = -10 * (1 / (1 + loop)) / (1 + s / (2 * math.pi * 80e3))
+    figures = model_bench.response_figures(frequency, response)
+    assert 0.15 < figures["highpass_hz"] < 0.6
+    assert figures["highpass_phase_hz"] < 0.05 * figures["highpass_hz"]
+
+
+def test_phase_corner_is_zero_for_a_lagging_band_edge():
+    frequency = sweep()
+    response = preamp(frequency, highpass=1e-3, lowpass=80e3) * numpy.exp(-2j * math.pi * frequency * 20e-6)
+    assert model_bench.response_figures(frequency, response)["highpass_phase_hz"] == 0.0
+
+
 def test_response_figures_leading_channel_reads_negative():
     # a high-pass corner of 5 Hz leads 150 Hz by about 35 us
     frequency = sweep()

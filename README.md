@@ -37,48 +37,54 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 ## 3 Results
 
-All figures below come from one run of `make test` (`signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit c9cffff on 2026-12-20. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. The verdicts were SIGNOFF PASS for the pair and SIGNOFF PASS for the whole front end, and `signoff/pending` lists nothing. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
+The figures below come from one run of `.ci/run` (`make test`, `signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit bd9333c on 2026-12-21, with the preamp's new DC feedback. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. That run ended in SIGNOFF FAIL for both configurations: the model's phase delay missed the agreement row at ff_hot (3.38 us against 3 us), and one planted fault's patch no longer applied to the changed schematic. The commit that follows takes the model's high-pass corner from the transistors' phase at 60 Hz and regenerates the patch, and `signoff sim` of the model bench then read 0.54 to 0.93 us. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| gain | Preamp gain at 150 Hz, each channel | 19 to 21 dB | 19.873 to 19.916 dB | ff_hot | extracted |
-| noise | Input noise 60 to 500 Hz, .noise estimate | 20 uVrms | 13.68 uVrms | ss_cold | extracted |
-| stability | Phase margin of each preamp's loop | 60 deg min | 73.9 deg | ff_hot | extracted |
-| skew | Delay mismatch at 150 Hz, 20 mVpp, abs(mean) + 3 sigma | 10 us | 1.46 us | ff_hot | extracted, mismatch |
-| offset_a | Input-referred offset sigma, channel A | 1 mV | 0.43 mV | ss_cold | extracted, mismatch |
-| offset_b | Input-referred offset sigma, channel B | 1 mV | 0.44 mV | ff_hot | extracted, mismatch |
-| startup | Outputs within 20 mV of VCMP after a 10 us supply ramp | 10 ms | 0.16 ms | ss_cold | extracted |
-| power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.05 uW | tt | extracted |
+| gain | Preamp gain at 150 Hz, each channel | 19 to 21 dB | 19.967 to 19.974 dB | ff_hot | extracted |
+| noise | Input noise 60 to 500 Hz, .noise estimate | 20 uVrms | 13.35 uVrms | ss_cold | extracted |
+| stability | Phase margin of each preamp's loop | 60 deg min | 74.7 deg | ff_hot | extracted |
+| skew | Delay mismatch at 150 Hz, 20 mVpp, abs(mean) + 3 sigma | 10 us | 0.39 us | ff_hot | extracted, mismatch |
+| offset_a | Input-referred offset sigma, channel A | 1 mV | 0.24 mV | ff_hot | extracted, mismatch |
+| offset_b | Input-referred offset sigma, channel B | 1 mV | 0.28 mV | ss_cold | extracted, mismatch |
+| startup | Outputs within 20 mV of VCMP after a 10 us supply ramp | 10 ms | 1.04 ms | ff_hot | extracted |
+| power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.15 uW | tt | extracted |
 | update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | +16 LSB/4 (acc from -2 to +14) | every corner | extracted with co-simulated logic |
 | lock | Test mode, 397 Hz, PDEL = +10, G = 1, mean code of the last 5 ms | 1 code | 0.016 code (mean 10.016) | tt | extracted with co-simulated logic |
 | testmode | Model, test mode, 150 Hz at 100 mVpp, PDEL = +10, G = 4, settled code against 10 | 1 code | 0 code | every corner | model, parameters from extracted |
-| agreement | Model's phase delay at 150 Hz against the transistors' | 3 us | 0.94 us | ff_hot | model against extracted |
+| agreement | Model's phase delay at 150 Hz against the transistors' | 3 us | 3.38 us in that run; 0.93 us with the model's corner from the phase at 60 Hz | ff_hot | model against extracted |
 | tracking (stretch) | Model, 60 to 200 Hz noise at D = 0, RMS code error, 20 and 5 mVpp | 0.5 code | 0 code | every corner | model |
 | logic_bench | Failed checks of the loop bench around the model | 0 | 0 | | RTL and model |
 | logic_reset | Unknown output bits after reset, Icarus | 0 | 0 | | RTL |
 | route | Routing and antenna violations, stock OpenROAD flow, sky130hd | 0 | 0 | | layout of the logic |
 | slack_slow, slack_fast | Worst setup or hold slack, 5% derate | 0 ns min | 0.48 ns slow, 0.10 ns fast (hold) | | layout of the logic |
 
-The drawn pair has its own row, on the pair alone with 1 kOhm sources and comparator loads, together with DRC (the kit's KLayout deck and Magic's full rules) and LVS, all of which passed.
+The drawn pair has its own rows, on the pair alone with 1 kOhm sources and comparator loads, together with DRC (the kit's KLayout deck and Magic's full rules) and LVS, all of which passed.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| pair_gain | Gain at 150 Hz of each channel of the drawn pair | 19 to 21 dB | 19.873 to 19.916 dB | ff_hot | extracted |
+| pair_gain | Gain at 150 Hz of each channel of the drawn pair | 19 to 21 dB | 19.967 to 19.974 dB | tt | extracted |
+| pair_gain_match | Gain of channel A less channel B's, tt | 0.01 dB | -0.00012 dB | tt | extracted |
 
 The project adds the following rows of its own, for cases that the locked rows cannot show.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| output_dc | Preamp output against VCMP at the operating point | 2 mV | 0.86 mV | ss_hot | extracted |
-| supply_step | Output move against VCMP after AVDD drops 50 mV in 10 us | 10 mV | 1.97 mV | ff_hot | extracted |
-| supply_ripple | Output against VCMP under 5 mVpp of 100 Hz on AVDD | 5 mVpp | 0.96 mVpp | ff_hot | extracted |
-| burst | Output mean against VCMP in a 5 mVpp tone after 100 mVpp | 12.5 mV | 10.6 mV | ff_hot | extracted |
+| output_dc | Preamp output against VCMP at the operating point | 2 mV | 0.54 mV | ff_hot | extracted |
+| supply_step | Output move against VCMP after AVDD drops 50 mV in 10 us | 10 mV | 3.52 mV | ff_hot | extracted |
+| supply_ripple | Output against VCMP under 5 mVpp of 100 Hz on AVDD | 5 mVpp | 0.063 mVpp | ff_hot | extracted |
+| burst | Output mean against VCMP in a 5 mVpp tone after 100 mVpp | 12.5 mV | 5.39 mV | ff_hot | extracted |
 | release_settle | Output mean after a release at a tone's peak, against a release with quiet inputs, within 2.5 mV | 100 ms | 0 ms | every corner | extracted |
-| release_delay | Delay of the 150 Hz channel after the same release, within 1 us of the quiet release's | 100 ms | 1.66 ms | ss_cold | extracted |
+| release_delay | Delay of the 150 Hz channel after the same release, within 1 us of the quiet release's | 100 ms | 1.67 ms | ss_cold | extracted |
+| release_step | Output move against VCMP at a quiet release | 1 mV | 0.83 mV | ff_hot | extracted |
+| sustained_shift | Output mean against VCMP over the last 50 ms of 0.5 s of 100 mVpp at 60 and 500 Hz | 5 mV | 4.49 mV | ff_hot | extracted |
+| skew_60 | Channel-to-channel phase delay at 60 Hz, AC, abs(mean) + 3 sigma | 10 us | 6.51 us | ff_hot | extracted, mismatch |
+| skew_500 | The same at 500 Hz | 10 us | 0.18 us | ss_cold | extracted, mismatch |
+| crosstalk_delay | Shift of a 5 mVpp, 150 Hz channel's mean delay under 100 mVpp at 60 Hz on the other, both ways | 1 us | 0.0009 us | tt | extracted |
 
-The benches print more than they are judged on. In the same run the high-pass corner was 0.005 Hz at ss_cold, 0.07 Hz at tt and 1.75 Hz at ff_hot, where the well junctions leak most, and the closed-loop bandwidth was 87 to 119 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. Each OTA tail kept 318 mV of Vsd at ss_cold. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_hot. VREF's noise reaches the output through the preamp's non-inverting gain, so it counts about one for one at the input, while VCMP's reaches the comparator unamplified and adds about 1 uVrms input-referred. Both are inside the noise figure above. `.ci/run` took 1150 s on 8 cores (`make test` 1143 s), with the flow on four threads and every ngspice run on one. The design review keeps the table of CPU time per bench of the run of commit 216a7ef, before the model, the logic and the flow were added.
+The benches print more than they are judged on. In the same run the high-pass corner was 0.0032 Hz at ss_cold, 0.027 Hz at tt, 0.24 Hz at ss_hot and 0.47 Hz at ff_hot, and the closed-loop bandwidth was 79 to 106 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_cold. The CPU table at the end of the run gave 247 CPU minutes in the benches and 42.1 min of wall time for `make test` on 8 cores, against budgets of 180 CPU minutes and 28 min. The extracted pair now holds 288 transistors against 114, and in every deck that starts from an operating point ngspice now finds it only by gmin stepping, which took about half of a skew run.
 
-The curves below were drawn by `make plots` (`tools/plots.py`) from `signoff sim` of the gain and lock benches at tt on the extracted pair, on the working tree of 2026-12-20 with the loop's accumulator restarting at -2. The lock run read a mean code of 10.016 over its last 5 ms. The datasheet, `doc/datasheet.rst`, gathers every figure with its run.
+The curves below were drawn by `tools/plots.py` from the gain and lock runs at tt of the same `.ci/run` on commit bd9333c. The lock run read a mean code of 10.016 over its last 5 ms. The datasheet, `doc/datasheet.rst`, gathers every figure with its run.
 
 ![Preamp closed-loop response at tt](doc/response_tt.png)
 
@@ -158,7 +164,7 @@ make demo    # builds what it needs, then 10 ms of the whole circuit in test mod
 make test    # builds the loop library and the pair's GDS, runs the measurement tests and signoff run on both configurations, prints signoff/pending and the time of every bench
 ```
 
-`make demo` runs `benches/demo.sp`, the lock bench cut to 10 ms, at tt on the extracted pair (test mode, 397 Hz through 10 kOhm, PDEL = +10, G = 1). It prints the code every millisecond while it runs, then the code every 0.5 ms and the mean code of the last millisecond. On fresh clones of commits 04d9623 and a077d8a it took 10 min 20 s and 9 min 40 s, the builds included, and the code first read 10 at 8.1 ms and averaged 10.02 over the last millisecond.
+`make demo` runs `benches/demo.sp`, the lock bench cut to 10 ms, at tt on the extracted pair (test mode, 397 Hz through 10 kOhm, PDEL = +10, G = 1). It prints the code every millisecond while it runs, then the code every 0.5 ms and the mean code of the last millisecond. On a fresh clone of commit bd9333c, with the preamp's new DC feedback, it took 19 min 54 s while a whole CI run shared the machine, the builds included. The code read 10 from 9 ms and averaged 10.02 over the last millisecond. Before the new DC feedback, fresh clones of commits 04d9623 and a077d8a took 10 min 20 s and 9 min 40 s.
 
 `make test` ends with a table of the CPU and wall time of every bench, summed over its corners, samples and planted faults. The command benches (model, logic and flow) count the processes they wait for, such as Icarus, ngspice, Yosys and OpenROAD. The last lines give the CPU of all benches against the CI budget of 180 minutes and the wall time of `make test` against 28 minutes on 8 cores. A run whose log holds no CPU time is shown as missing and fails `make test`.
 
