@@ -9,12 +9,14 @@ The sign-off corners move process, supply and temperature together (ss at
 1.62 V, ff at 1.98 V). The specification allows every supply from 1.62 to
 1.98 V and every temperature from 0 to 70 C at every process, so the
 shortest bench of each block was also run at the crossings that these ranges
-allow. The figures below come from one run of `make crossed`
-(`benches/crossed_corners.toml`, `signoff sim` with `--samples 0`) on
-2026-12-20, on commit a81a587. The preamp pair was simulated from its
-extracted layout (capacitance only) and the other blocks from their
-schematics with estimated wire loads. No mismatch was drawn, so the offset
-and skew figures are those of the nominal circuit.
+allow, together with the sustained and band benches. The figures below come
+from one run of the two `signoff sim` commands of `make crossed`
+(`benches/crossed_corners.toml`, `--samples 0`) on 2026-12-21, on commit
+94cd9de with the preamp's new DC feedback, while a CI run shared the
+machine. The preamp pair was simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics with
+estimated wire loads. No mismatch was drawn, so the offset and skew figures
+are those of the nominal circuit.
 
 The following table lists the corners. DVDD sets the levels of CLK, RST_N
 and TEST. The last two corners run the power bench only, and the two before
@@ -126,95 +128,95 @@ benches. Where two values are given they are channels A and B.
      - Noise (uVrms)
      - High-pass corner (Hz)
    * - ff_1v62_70c
-     - 19.902, 19.872
-     - 0.366, 0.367
+     - 19.967, 19.967
+     - -0.356, -0.354
      - 0.251
      - 0.780
      - 622
-     - 74.0
-     - 13.41
-     - 1.75
+     - 74.8
+     - 13.04
+     - 0.471, 0.471
    * - ss_1v98_0c
-     - 19.908, 19.884
-     - -0.033, 0.013
+     - 19.970, 19.970
+     - -0.140, -0.094
      - 0.387
      - 1.031
      - 676
-     - 77.2
-     - 13.66
-     - 0.0050
+     - 77.8
+     - 13.33
+     - 0.003, 0.003
    * - sf_1v62_0c
-     - 19.898, 19.872
-     - -0.116, -0.122
+     - 19.962, 19.962
+     - 0.015, 0.048
      - 0.342
      - 0.933
      - 333
-     - 76.2
-     - 13.73
-     - 0.026
+     - 77.1
+     - 13.36
+     - 0.015, 0.015
    * - sf_1v62_70c
-     - 19.904, 19.877
-     - 0.243, 0.243
+     - 19.973, 19.973
+     - -0.352, -0.352
      - 0.238
      - 0.751
      - 580
-     - 75.1
-     - 13.38
-     - 1.95
+     - 75.8
+     - 13.04
+     - 0.675, 0.675
    * - fs_1v62_0c
-     - 19.902, 19.875
-     - 0.122, 0.037
+     - 19.967, 19.967
+     - 0.612, 0.251
      - 0.400
      - 1.059
      - 360
-     - 76.4
-     - 13.71
-     - 0.0039
+     - 77.1
+     - 13.35
+     - 0.002, 0.002
    * - fs_1v62_70c
-     - 19.913, 19.886
-     - 1.011, 1.011
+     - 19.971, 19.971
+     - -0.264, -0.264
      - 0.296
      - 0.879
      - 607
-     - 75.3
-     - 13.38
-     - 0.70
+     - 75.8
+     - 13.04
+     - 0.211, 0.211
    * - tt_rc_high
-     - 19.910, 19.886
-     - -0.030, -0.024
+     - 19.969, 19.969
+     - -0.167, -0.192
      - 0.331
      - 0.926
      - 623
-     - 76.8
-     - 13.59
-     - 0.063
+     - 77.4
+     - 13.27
+     - 0.024, 0.024
    * - tt_rc_low
-     - 19.902, 19.872
-     - -0.030, -0.024
+     - 19.964, 19.964
+     - -0.167, -0.192
      - 0.331
      - 0.926
      - 623
-     - 74.9
-     - 13.69
-     - 0.080
+     - 75.7
+     - 13.30
+     - 0.031, 0.031
    * - tt_avdd_high
-     - 19.907, 19.880
-     - -0.001, 0.007
+     - 19.967, 19.967
+     - -0.309, -0.315
      - 0.331
      - 0.926
      - 802
-     - 75.9
-     - 13.63
-     - 0.071
+     - 76.6
+     - 13.28
+     - 0.027, 0.027
    * - tt_avdd_low
-     - 19.905, 19.878
-     - -0.047, -0.055
+     - 19.967, 19.967
+     - -0.027, -0.044
      - 0.331
      - 0.926
      - 444
-     - 76.0
-     - 13.64
-     - 0.071
+     - 76.7
+     - 13.29
+     - 0.027, 0.027
 
 The phase margin is the lower of the two channels' and the noise the higher.
 
@@ -238,88 +240,156 @@ was run.
      - Power corner
      - Power (uW)
    * - ff_1v62_70c
-     - 0.120
-     - -0.015, -0.015
-     - -0.056
+     - 0.220
+     - -0.046, -0.046
+     - 0.011
      - ff_1v62_70c
-     - 5.54
+     - 5.63
    * - ss_1v98_0c
-     - 0.160
-     - -0.015, -0.015
-     - 0.014
+     - 0.340
+     - -0.140, -0.140
+     - 0.008
      - ss_1v98_0c
-     - 6.62
+     - 6.73
    * - sf_1v62_0c
-     - 0.140
-     - -0.015, -0.015
-     - 0.015
-     - sf_1v62_0c
-     - 5.24
-   * - sf_1v62_70c
-     - 0.120
-     - -0.015, -0.015
-     - -0.057
-     - sf_1v62_70c
-     - 5.44
-   * - fs_1v62_0c
-     - 0.140
-     - -0.015, -0.046
-     - 0.015
-     - fs_1v62_0c
-     - 5.33
-   * - fs_1v62_70c
-     - 0.140
-     - -0.014, -0.015
-     - -0.016
-     - fs_1v62_70c
-     - 5.54
-   * - tt_rc_high
-     - 0.140
-     - -0.014, -0.014
-     - 0.015
-     - tt_rc_high
-     - 6.05
-   * - tt_rc_low
-     - 0.120
-     - -0.015, -0.015
-     - 0.015
-     - tt_rc_low
-     - 6.05
-   * - tt_avdd_high
-     - 0.140
-     - 0.294, 0.294
+     - 0.280
+     - -0.109, -0.109
      - 0.014
+     - sf_1v62_0c
+     - 5.33
+   * - sf_1v62_70c
+     - 0.220
+     - -0.046, -0.046
+     - 0.011
+     - sf_1v62_70c
+     - 5.53
+   * - fs_1v62_0c
+     - 0.300
+     - -0.140, -0.140
+     - 0.007
+     - fs_1v62_0c
+     - 5.42
+   * - fs_1v62_70c
+     - 0.260
+     - -0.077, -0.077
+     - 0.006
+     - fs_1v62_70c
+     - 5.63
+   * - tt_rc_high
+     - 0.300
+     - -0.109, -0.109
+     - 0.009
+     - tt_rc_high
+     - 6.15
+   * - tt_rc_low
+     - 0.260
+     - -0.078, -0.078
+     - 0.011
+     - tt_rc_low
+     - 6.15
+   * - tt_avdd_high
+     - 0.280
+     - -0.088, -0.088
+     - 0.010
      - ff_avdd_high
-     - 6.99
+     - 7.10
    * - tt_avdd_low
-     - 0.140
-     - -0.736, -0.736
-     - 0.015
+     - 0.280
+     - -0.737, -0.737
+     - 0.009
      - ff_avdd_low
-     - 5.54
+     - 5.62
 
-The search resolves 16 uV, and a nominal trip near zero reads -0.015 mV.
-The trip moves with DVDD against AVDD, because CLK's swing sets the
-charge that the comparators' clock buffers kick onto their inputs.
+The search resolves 16 uV.
+
+2.3 Loud tones and band edges
+-----------------------------
+
+The following table gives the sustained bench's output means against VCMP
+over the last 50 ms of 0.5 s of 100 mVpp at 60 Hz on MIC_A and 500 Hz on
+MIC_B, and the band bench's phase delays of each channel at 60 Hz and the
+nominal skews at 60 and 500 Hz by AC. The band bench's operating point
+rests on femtoampere balances at the pseudo-resistor's middle node, so a
+nominal skew of a few tenths of a microsecond is the solver's, not the
+circuit's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 22 14 14
+
+   * - Corner
+     - Sustained shift A, B (mV)
+     - Delay at 60 Hz A, B (us)
+     - Skew at 60 Hz (us)
+     - Skew at 500 Hz (us)
+   * - ff_1v62_70c
+     - 4.56, -2.13
+     - -1.27, -1.34
+     - -0.071
+     - -0.001
+   * - ss_1v98_0c
+     - 0.59, 0.42
+     - 1.48, 0.94
+     - -0.540
+     - -0.008
+   * - sf_1v62_0c
+     - 1.02, 0.15
+     - 0.79, 0.42
+     - -0.375
+     - -0.006
+   * - sf_1v62_70c
+     - 4.54, -2.27
+     - -2.90, -2.97
+     - -0.066
+     - -0.001
+   * - fs_1v62_0c
+     - -2.65, -2.68
+     - 1.18, 1.12
+     - -0.060
+     - -0.001
+   * - fs_1v62_70c
+     - 2.50, -1.58
+     - 0.68, 0.63
+     - -0.045
+     - -0.001
+   * - tt_rc_high
+     - 1.10, 0.27
+     - 0.65, 1.18
+     - 0.528
+     - 0.008
+   * - tt_rc_low
+     - 1.39, 0.34
+     - -0.33, 0.34
+     - 0.670
+     - 0.010
+   * - tt_avdd_high
+     - 1.40, 0.46
+     - 0.14, 0.74
+     - 0.594
+     - 0.009
+   * - tt_avdd_low
+     - 1.08, 0.14
+     - 0.89, 0.81
+     - -0.085
+     - -0.001
 
 3 Limits
 ========
 
-No figure missed a row's limit at these corners: gain 19.87 to 19.91 dB
-(19 to 21 dB), output against VCMP within 1.01 mV (2 mV), phase margin
-74.0 deg or more (60 deg), noise 13.73 uVrms or less (20 uVrms), start-up
-0.16 ms or less (10 ms), and power 6.99 uW or less (12 uW, a limit that
-the specification states at tt, 1.8 V and 27 C only). The offset and skew
-rows judge mismatch statistics, which a nominal run cannot give.
+No figure missed a row's limit at these corners: gain 19.96 to 19.97 dB
+(19 to 21 dB), output against VCMP within 0.61 mV (2 mV), phase margin
+74.8 deg or more (60 deg), noise 13.36 uVrms or less (20 uVrms), start-up
+0.34 ms or less (10 ms), sustained shift 4.56 mV or less (5 mV), and power
+7.10 uW or less at ff_avdd_high (12 uW, a limit that the specification
+states at tt, 1.8 V and 27 C only). The offset and skew rows judge mismatch statistics,
+which a nominal run cannot give.
 
-The high-pass corner, which no row judges, rose above its 0.5 Hz target
-(powder-lag design review and its tests, Section 2, fault 2) at 70 C with
-AVDD at 1.62 V: 1.75 Hz at ff, 1.95 Hz at sf and 0.70 Hz at fs. The
-well junctions leak most there, and the nfet pair of the pseudo-resistor
-was made strong enough to carry their current. Section 3 of the README
-gives 1.75 Hz at the sign-off corner ff_hot.
+The high-pass corner, which no row judges, stayed under its 0.5 Hz target
+at every crossed corner but one: 0.68 Hz at sf, 1.62 V and 70 C (1.95 Hz
+there with the earlier preamp). Why that corner and not ff is the highest
+was not looked into. It is 0.47 Hz at ff and 70 C at either supply.
 
 With AVDD at 1.98 V and DVDD at 1.62 V at ff and 70 C the front end drew
-6.99 uW, against 5.54 uW with the supplies the other way round, because
+7.10 uW, against 5.62 uW with the supplies the other way round, because
 CLK, RST_N and TEST then drive gates in the AVDD domain from 0.36 V below
 AVDD. The pin table states it.

@@ -86,7 +86,7 @@ The figures of Section 4 hold under the following conditions.
    * - AVDD, DVDD
      - 1.62 to 1.98 V
      - Either order. With DVDD 0.36 V under AVDD the front end draws
-       6.99 uW at ff and 70 C, against 5.54 uW the other way round
+       7.10 uW at ff and 70 C, against 5.62 uW the other way round
    * - Temperature
      - 0 to 70 C
      -
@@ -569,7 +569,8 @@ The following behaviour was seen in the runs named and is not mended.
   with the same low-pass devices; not run on the extracted pair).
 - The high-pass corner reaches 0.47 Hz at ff_hot, close to the plan's
   0.5 Hz, because the junctions of SUM and FOL to the pseudo-resistor's
-  p-well conduct at 70 C.
+  p-well conduct at 70 C, and 0.68 Hz at sf, 1.62 V and 70 C, above it
+  (crossed-corner run of commit 94cd9de, extracted).
 - The comparators' offset depends on the clock's edge rate. With 10 ns
   edges instead of 100 ns, six tt mismatch samples gave offset sigmas of
   0.97 mV (A) and 0.76 mV (B), against 0.49 and 0.26 mV for the same six

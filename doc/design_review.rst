@@ -445,7 +445,7 @@ bd9333c (extracted pair) unless a row names another run.
      - 60 Hz skew from a high-pass corner of 1.76 Hz at ff_hot: 8.80 us by
        AC, 7.51 us by transient (30 samples).
      - medium
-     - High-pass corner under 0.5 Hz at every corner: 0.47 Hz at ff_hot, 0.24 Hz at ss_hot, 0.027 Hz at tt, 0.0032 Hz at ss_cold (gain bench).
+     - High-pass corner under 0.5 Hz at every corner: 0.47 Hz at ff_hot, 0.24 Hz at ss_hot, 0.027 Hz at tt, 0.0032 Hz at ss_cold (gain bench). At the crossed corner sf, 1.62 V, 70 C it is 0.68 Hz, still above the target (`make crossed` on 94cd9de).
      - band.sp, rows skew_60 and skew_500 (30 samples at every corner):
        skew_60 6.51 us at ff_hot, 3.70 us at ss_hot, skew_500 0.18 us;
        `make band-check` was not run on this pair

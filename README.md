@@ -25,7 +25,7 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 | Pin | Direction | Description |
 |---|---|---|
 | AVDD, AVSS | supply | Analog supply, 1.62 to 1.98 V |
-| DVDD, DVSS | supply | Logic supply, same range as AVDD. With DVDD 0.36 V under AVDD the front end draws more, 6.99 uW at ff and 70 C against 5.54 uW with the supplies the other way round (crossed-corner run, extracted pair) |
+| DVDD, DVSS | supply | Logic supply, same range as AVDD. With DVDD 0.36 V under AVDD the front end draws more, 7.10 uW at ff and 70 C against 5.62 uW with the supplies the other way round (crossed-corner run of commit 94cd9de, extracted pair) |
 | MIC_A, MIC_B | analog in | Microphone signals, 5 to 100 mVpp, 60 to 500 Hz, 1 kOhm source, no DC against AVSS |
 | IREF | analog | 100 nA drawn out of the pin by the host's reference |
 | CLK | in | 50 kHz. Comparators decide on the rising edge, the logic samples on the falling edge |
