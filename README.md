@@ -37,7 +37,7 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` (`make test`, `signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit bd9333c on 2026-12-21, with the preamp's new DC feedback. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. That run ended in SIGNOFF FAIL for both configurations: the model's phase delay missed the agreement row at ff_hot (3.38 us against 3 us), and one planted fault's patch no longer applied to the changed schematic. The commit that follows takes the model's high-pass corner from the transistors' phase at 60 Hz and regenerates the patch, and `signoff sim` of the model bench then read 0.54 to 0.93 us. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
+The figures below come from one run of `.ci/run` (`make test`, `signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit bd9333c on 2026-12-21, with the preamp's new DC feedback. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. That run ended in SIGNOFF FAIL for both configurations: the model's phase delay missed the agreement row at ff_hot (3.38 us against 3 us), and one planted fault's patch no longer applied to the changed schematic. The commit that follows takes the model's high-pass corner from the transistors' phase at 60 Hz and regenerates the patch, and `signoff sim` of the model bench then read 0.54 to 0.93 us. `.ci/run` on a clean clone of that commit, 94cd9de, then ended in SIGNOFF PASS for both configurations, with `signoff/pending` empty, agreement at 0.54 to 0.93 us and every other figure of the tables below unchanged. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The project adds the following rows of its own, for cases that the locked rows c
 | skew_500 | The same at 500 Hz | 10 us | 0.18 us | ss_cold | extracted, mismatch |
 | crosstalk_delay | Shift of a 5 mVpp, 150 Hz channel's mean delay under 100 mVpp at 60 Hz on the other, both ways | 1 us | 0.0009 us | tt | extracted |
 
-The benches print more than they are judged on. In the same run the high-pass corner was 0.0032 Hz at ss_cold, 0.027 Hz at tt, 0.24 Hz at ss_hot and 0.47 Hz at ff_hot, and the closed-loop bandwidth was 79 to 106 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_cold. The CPU table at the end of the run gave 247 CPU minutes in the benches and 42.1 min of wall time for `make test` on 8 cores, against budgets of 180 CPU minutes and 28 min. The extracted pair now holds 288 transistors against 114, and in every deck that starts from an operating point ngspice now finds it only by gmin stepping, which took about half of a skew run.
+The benches print more than they are judged on. In the same run the high-pass corner was 0.0032 Hz at ss_cold, 0.027 Hz at tt, 0.24 Hz at ss_hot and 0.47 Hz at ff_hot, and the closed-loop bandwidth was 79 to 106 kHz. VREF was 0.25 to 0.39 V and VCMP 0.78 to 1.03 V over the corners. VREF and VCMP carried 5.0 and 11.1 uVrms of noise at ss_cold. The CPU table at the end of the run gave 247 CPU minutes in the benches and 42.1 min of wall time for `make test` on 8 cores, and the run of 94cd9de 234 CPU minutes and 43.5 min (a crossed-corner run shared the machine for its first 20 minutes), against budgets of 180 CPU minutes and 28 min, so the budget is not met. The extracted pair now holds 288 transistors against 114, and in every deck that starts from an operating point ngspice now finds it only by gmin stepping, which took about half of a skew run.
 
 The curves below were drawn by `tools/plots.py` from the gain and lock runs at tt of the same `.ci/run` on commit bd9333c. The lock run read a mean code of 10.016 over its last 5 ms. The datasheet, `doc/datasheet.rst`, gathers every figure with its run.
 
