@@ -290,7 +290,6 @@ proc pseudo_strip {half x_start s yc gates nets {lengths {}}} {
     set gate_spans {}
     set contacts {}
     set n [expr {[llength $gates] / 3}]
-    set u_tap0 $u
     set u [expr {$u + $tap_len}]
     lappend contacts [list [lindex $nets 0] [expr {$u + 0.06 + 0.085}]]
     set u [expr {$u + $end_seg}]

@@ -56,7 +56,8 @@ XCF2   SUM  OUT  sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * Output low-pass
 * ============================================================================
 * A unity-gain transconductance follower charges LP, so LP carries the mean
-* of OUT and the follower below sees only a few millivolts of a loud tone.
+* of OUT and the follower below sees a few tens of millivolts of a loud
+* tone.
 * Its current is odd in OUT - LP and bounded, so a tone slews LP
 * symmetrically about the tone's mean and nothing is rectified.
 
@@ -74,11 +75,10 @@ XML3   M3   LD   AVDD AVDD  sky130_fd_pr__pfet_01v8 W=4    L=16   as=1.16   ad=1
 XML3C  LD   LD   M3   AVDD  sky130_fd_pr__pfet_01v8 W=8    L=1    as=2.32   ad=2.32   ps=16.58  pd=16.58
 XML4   M4   LD   AVDD AVDD  sky130_fd_pr__pfet_01v8 W=4    L=16   as=1.16   ad=1.16   ps=8.58   pd=8.58
 XML4C  LP   LD   M4   AVDD  sky130_fd_pr__pfet_01v8 W=8    L=1    as=2.32   ad=2.32   ps=16.58  pd=16.58
-* tail, about 80 pA
-* Sixteen long devices in series on VBN carry about 1/600 of a bias unit,
-* so a loud 60 Hz tone leaves about 10 mV of ripple on LP. L stays at 16,
-* because the model bin of W = 0.42, L = 20 has a negative channel-length
-* modulation at ss.
+* tail, about 400 pA
+* Four long devices in series on VBN carry about 1/125 of a bias unit (350
+* to 470 pA over the corners). L stays at 16, because the model bin of
+* W = 0.42, L = 20 has a negative channel-length modulation at ss.
 XMLT1  LT   VBN  LT1  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
 XMLT2  LT1  VBN  LT2  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
 XMLT3  LT2  VBN  LT3  AVSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   as=0.1218 ad=0.1218 ps=1.42   pd=1.42
@@ -110,9 +110,10 @@ XMFS   FOL  VBN  AVSS AVSS  sky130_fd_pr__nfet_01v8 W=8.1  L=8    as=2.349  ad=2
 * the p-well, so no diffusion on SUM is ever forward-biased. The deep
 * n-well sits on VREF, the DC level of both ends, so the p-well junction
 * carries no current at rest. No n-well floats on a signal node.
-* The whole row, pair, switch and dummies, is one diffusion strip, so each
+* The whole row, pair, switch and dummy, is one diffusion strip, so each
 * internal strip between two gates is shared; the area and perimeter
-* figures below are the shares. The junctions of SUM and FOL to the
+* figures below are the shares. FOL's one strip is drawn as long as SUM's
+* two, so both ends carry about the same junction. The junctions of SUM and FOL to the
 * p-well leak about 2 pS each at ff and 70 C and set the floor of the
 * high-pass corner, so the strips are kept few and short.
 XMN1   MIDN MIDN SUM  MIDN  sky130_fd_pr__nfet_01v8 W=0.42 L=18   as=0.1050 ad=0.1218 ps=0.50   pd=1.42

@@ -31,7 +31,7 @@ Fix
 ===
 
 A transconductance follower now drives LP, the gate of the follower, from
-OUT. Its current is odd in OUT - LP and bounded by a tail of about 80 pA
+OUT. Its current is odd in OUT - LP and bounded by a tail of about 400 pA
 into about 40 pF of gate capacitance, so a loud tone slews LP by a few tens
 of millivolts symmetrically about the tone's mean. Self-cascoded input and
 mirror devices hold its offset under 0.3 mV, where plain devices with drains
@@ -40,7 +40,7 @@ a copy of VCMP that the bias block holds with a stack of its own, so it
 matches the replica at every supply and never leaves saturation. With the
 drain on VCMP itself, the current that charges FOL's capacitance at audio
 frequencies flowed through the replica into VREF: the outputs led by 33 us
-at 60 Hz and each channel's loud tone reached the other one's edges. FOL now moves by millivolts, and the nfet
+at 60 Hz and each channel's loud tone reached the other one's edges. FOL now moves by tens of millivolts, and the nfet
 pseudo-resistor sees no swing that its floating well can rectify. The pfet
 pair and its n-well on MID were removed, because its well junction leaked
 into SUM at 70 C and forced a pair strong enough to raise the high-pass
@@ -54,4 +54,5 @@ currents, the mismatch of its pfet mirror, and is a fraction of the tone's
 amplitude. On the schematic at ff_hot it was 1.2 to 3.3 mV with nominal
 devices and up to 8.9 mV in four mismatch samples (static offsets
 included); a larger mirror made the 500 Hz channel worse, because the mirror
-then turns on too slowly between half cycles at 80 pA.
+then turns on too slowly between half cycles at the 80 pA of the earlier
+tail.

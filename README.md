@@ -108,7 +108,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a fi
 | pcc_cosim | `rtl/pcc_cosim.sv` | Wrapper that runs the loop in ngspice through d_cosim and Verilator |
 | front_end_model | `model/front_end.sv` | Real-number model of the front end for the loop's own benches, the tester's procedure and the long records |
 
-The DC feedback must stay linear while the output swings by 0.5 V, because any element that rectifies a loud tone moves the output's mean away from VCMP and leaves the channel deaf to a quiet one. OUT therefore does not drive the follower directly. A unity-gain transconductance follower with a tail of about 80 pA charges about 40 pF of gate capacitance on LP, so LP carries the mean of OUT and a loud tone slews it by a few tens of millivolts, symmetrically about the tone's mean. The NMOS follower's gate is LP and its drain is on VCMP, as the replica's in the bias block is, and FOL, one follower Vgs below LP, moves by millivolts where it used to clip at AVSS on every loud trough. The pseudo-resistor is one nfet pair in an isolated p-well that follows the lower of SUM and FOL. Its deep n-well sits on VREF, the DC level of both ends, so the p-well junction carries no current at rest. No n-well floats on a signal node. The junctions of the p-well and the deep n-well are simulated in every view through the well ports PWA and PWB of the pair.
+The DC feedback must stay linear while the output swings by 0.5 V, because any element that rectifies a loud tone moves the output's mean away from VCMP and leaves the channel deaf to a quiet one. OUT therefore does not drive the follower directly. A unity-gain transconductance follower with a tail of about 400 pA charges about 40 pF of gate capacitance on LP, so LP carries the mean of OUT and a loud tone slews it by a few tens of millivolts, symmetrically about the tone's mean. The NMOS follower's gate is LP and its drain is on VFD, a copy of VCMP held by a bias stack of its own, so it sees the replica's Vds, and FOL, one follower Vgs below LP, moves by tens of millivolts where it used to clip at AVSS on every loud trough. The pseudo-resistor is one nfet pair in an isolated p-well that follows the lower of SUM and FOL. Its deep n-well sits on VREF, the DC level of both ends, so the p-well junction carries no current at rest. No n-well floats on a signal node. The junctions of the p-well and the deep n-well are simulated in every view through the well ports PWA and PWB of the pair.
 
 The fast-start switch joins SUM to FOL while RST_N is low, and a bypass switch joins LP to OUT. A dummy of half the switch's channel, driven in antiphase by RSTB, takes back the charge that the switch leaves on SUM at the release.
 
