@@ -389,7 +389,6 @@ at every crossed corner but one: 0.68 Hz at sf, 1.62 V and 70 C (1.95 Hz
 there with the earlier preamp). Why that corner and not ff is the highest
 was not looked into. It is 0.47 Hz at ff and 70 C at either supply.
 
-With AVDD at 1.98 V and DVDD at 1.62 V at ff and 70 C the front end drew
-7.10 uW, against 5.62 uW with the supplies the other way round, because
-CLK, RST_N and TEST then drive gates in the AVDD domain from 0.36 V below
-AVDD. The pin table states it.
+At ff and 70 C the front end drew 7.10 uW with AVDD at 1.98 V
+(ff_avdd_high) and 5.62 uW with AVDD at 1.62 V (ff_avdd_low). The pin
+table states both with their AVDD.

@@ -56,7 +56,10 @@ The IP has the following pins.
    * - RST_N
      - in
      - Active low. Clears the loop (CODE reads 0), closes the preamps'
-       fast-start switches and holds the preamp inputs at AVSS
+       fast-start switches and holds the preamp inputs at AVSS. Must be
+       held low from power-up until at least 1 ms after AVDD, DVDD and
+       IREF are up. With RST_N high through power-up the preamp outputs
+       stay at a rail for seconds
    * - TEST
      - in
      - Test mode. Channel B takes MIC_A, and PDEL is added to chain B
@@ -85,14 +88,20 @@ The figures of Section 4 hold under the following conditions.
      - Note
    * - AVDD, DVDD
      - 1.62 to 1.98 V
-     - Either order. With DVDD 0.36 V under AVDD the front end draws
-       7.10 uW at ff and 70 C, against 5.62 uW the other way round
+     - Either order. At ff and 70 C the front end draws 7.10 uW with
+       AVDD at 1.98 V and 5.62 uW with AVDD at 1.62 V (crossed-corner run
+       of commit 94cd9de, extracted)
    * - Temperature
      - 0 to 70 C
      -
    * - CLK
-     - 50 kHz, 100 ns edges
-     - The offset figures hold for these edges (Section 10)
+     - 50 kHz
+     - The offset figures of Section 4 were measured with 100 ns edges
+   * - RST_N at power-up
+     - Low to 1 ms after the supplies and IREF
+     - Must be held low from power-up until at least 1 ms after AVDD,
+       DVDD and IREF are up. With RST_N high through power-up the preamp
+       outputs stay at a rail for seconds
    * - Source impedance
      - 1 kOhm, 10 kOhm from a tester
      -
@@ -110,7 +119,10 @@ on 2026-12-21 (view: extracted), except the agreement row, which is from
 takes its high-pass corner from the phase at 60 Hz. The corners are tt
 (1.80 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot
 (1.98 V, 70 C). Mismatch rows give the statistic of 30 fixed-seed samples,
-and rows with two channels give the worse.
+and rows with two channels give the worse. Offset is read by a search
+over the first eight clock edges after a release of RST_N. The settled
+offset, with the low-pass follower's own offset at the output and the
+clock running, is larger and is not given.
 
 .. list-table::
    :header-rows: 1
@@ -301,12 +313,10 @@ PDEL = +10 at G = 4, and tracking runs 60 to 200 Hz noise at D = 0 at G = 4.
 The model's phase delay is 0.7 to 0.9 us shorter than the transistors',
 because one low-pass pole at the measured upper corner (87 to 119 kHz)
 stands for the preamp's several poles. The negative delays at 70 C are the
-lead of the high-pass corner, 0.7 and 1.75 Hz there. The tracking figure is
-zero because the two channels differ only by their offsets and their input
-noise, 13.6 uVrms, which moves no sign edge of a 60 to 200 Hz noise signal
-of 5 mVpp or more across a clock edge often enough to move the code. The
-comparators' own noise is not in the model, because ngspice's devices are
-silent in transient and .noise cannot see a clocked latch.
+lead of the high-pass corner, 0.7 and 1.75 Hz there. The offset band of
+Section 6 holds the code at D = 0. The comparators' own noise is not in the
+model, because ngspice's devices are silent in transient and .noise cannot
+see a clocked latch.
 
 
 6 Code accuracy
@@ -366,8 +376,9 @@ the offset difference of one sigma at tt (0.49 mV, Section 5).
      - 0.52
 
 The model's test-mode runs agree: at 20 mVpp the code rested 2 codes off
-PDEL at every corner, and at 100 mVpp on PDEL (Section 5). Band-limited
-noise, whose crossing slopes vary, shows no such band.
+PDEL at every corner, and at 100 mVpp on PDEL (Section 5). With
+band-limited noise the code stops inside a band as well, narrower than a
+tone's of the same level (last table of this section).
 
 The following table gives the RMS code error against D with 60 to 200 Hz
 band-limited noise in normal mode at G = 4, from `make records` (model, tt
@@ -571,12 +582,6 @@ The following behaviour was seen in the runs named and is not mended.
   0.5 Hz, because the junctions of SUM and FOL to the pseudo-resistor's
   p-well conduct at 70 C, and 0.68 Hz at sf, 1.62 V and 70 C, above it
   (crossed-corner run of commit 94cd9de, extracted).
-- The comparators' offset depends on the clock's edge rate. With 10 ns
-  edges instead of 100 ns, six tt mismatch samples gave offset sigmas of
-  0.97 mV (A) and 0.76 mV (B), against 0.49 and 0.26 mV for the same six
-  samples with 100 ns edges (`signoff sim` of the offset bench, extracted,
-  read by the ramp that the bench used before its search). A host clock
-  with fast edges needs a slower edge at the pin.
 - A DC level on a MIC pin against AVSS is not removed during reset and is
   then left to the pseudo-resistor, whose time constant is seconds.
 - At G = 1 an odd delay reads half a code high, because the code toggles

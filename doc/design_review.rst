@@ -493,3 +493,27 @@ bd9333c (extracted pair) unless a row names another run.
      - medium
      - Dummy of half the switch's channel on SUM driven in antiphase.
      - release.sp, quiet release, row release_step: 0.83 mV at ff_hot, 0.52 mV at tt (limit 1 mV)
+
+
+6 Review of the documents
+=========================
+
+The following table lists a finding on the README, the datasheet and the
+crossed-corner record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - D1
+     - Documents left out RST_N low at power-up and the conditions of the
+       offset and tracking figures, and kept an edge-rate limit and a
+       supply-order cause not reproduced.
+     - medium
+     - Conditions added and both claims withdrawn.
+     - None, documents only.

@@ -24,12 +24,12 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 | Pin | Direction | Description |
 |---|---|---|
-| AVDD, AVSS | supply | Analog supply, 1.62 to 1.98 V |
-| DVDD, DVSS | supply | Logic supply, same range as AVDD. With DVDD 0.36 V under AVDD the front end draws more, 7.10 uW at ff and 70 C against 5.62 uW with the supplies the other way round (crossed-corner run of commit 94cd9de, extracted pair) |
+| AVDD, AVSS | supply | Analog supply, 1.62 to 1.98 V. At ff and 70 C the front end draws 7.10 uW with AVDD at 1.98 V and 5.62 uW with AVDD at 1.62 V (crossed-corner run of commit 94cd9de, extracted pair) |
+| DVDD, DVSS | supply | Logic supply, same range as AVDD, in either order against it |
 | MIC_A, MIC_B | analog in | Microphone signals, 5 to 100 mVpp, 60 to 500 Hz, 1 kOhm source, no DC against AVSS |
 | IREF | analog | 100 nA drawn out of the pin by the host's reference |
 | CLK | in | 50 kHz. Comparators decide on the rising edge, the logic samples on the falling edge |
-| RST_N | in | Active low. Clears the loop (code preloaded to 0), closes each preamp's fast-start switch, and cuts each preamp input from its pin and holds it at AVSS. Sound on the pins during reset is therefore not stored |
+| RST_N | in | Active low. Clears the loop (code preloaded to 0), closes each preamp's fast-start switch, and cuts each preamp input from its pin and holds it at AVSS. Sound on the pins during reset is therefore not stored. Must be held low from power-up until at least 1 ms after AVDD, DVDD and IREF are up. With RST_N high through power-up the preamp outputs stay at a rail for seconds |
 | TEST | in | Test mode. Channel B takes MIC_A, and PDEL is added to channel B's chain |
 | PDEL[4:0] | in | Programmed delay, two's complement, -16 to +15 codes |
 | GSEL[1:0] | in | Loop attenuation G. 00 gives 1, 01 gives 2, 10 and 11 give 4 |
@@ -37,7 +37,7 @@ The IP has the following pins. Digital inputs are static except CLK and RST_N.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` (`make test`, `signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit bd9333c on 2026-12-21, with the preamp's new DC feedback. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. That run ended in SIGNOFF FAIL for both configurations: the model's phase delay missed the agreement row at ff_hot (3.38 us against 3 us), and one planted fault's patch no longer applied to the changed schematic. The commit that follows takes the model's high-pass corner from the transistors' phase at 60 Hz and regenerates the patch, and `signoff sim` of the model bench then read 0.54 to 0.93 us. `.ci/run` on a clean clone of that commit, 94cd9de, then ended in SIGNOFF PASS for both configurations, with `signoff/pending` empty, agreement at 0.54 to 0.93 us and every other figure of the tables below unchanged. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each.
+The figures below come from one run of `.ci/run` (`make test`, `signoff run` on `signoff/preamp_pair.toml` and `signoff/powder_lag.toml`) on a clean clone of commit bd9333c on 2026-12-21, with the preamp's new DC feedback. The preamp pair is simulated from its extracted layout (capacitance only) in every row, and the other blocks from their schematics with estimated wire loads. That run ended in SIGNOFF FAIL for both configurations: the model's phase delay missed the agreement row at ff_hot (3.38 us against 3 us), and one planted fault's patch no longer applied to the changed schematic. The commit that follows takes the model's high-pass corner from the transistors' phase at 60 Hz and regenerates the patch, and `signoff sim` of the model bench then read 0.54 to 0.93 us. `.ci/run` on a clean clone of that commit, 94cd9de, then ended in SIGNOFF PASS for both configurations, with `signoff/pending` empty, agreement at 0.54 to 0.93 us and every other figure of the tables below unchanged. The table gives the worst value over the corners that each row names (tt, ss_cold, ss_hot, ff_hot) and, for mismatch rows, over 30 fixed-seed samples at each. Offset is read by a search over the first eight clock edges after a release of RST_N. The settled offset, with the low-pass follower's own offset at the output and the clock running, is larger and is not given.
 
 | Row | Condition | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
@@ -47,13 +47,13 @@ The figures below come from one run of `.ci/run` (`make test`, `signoff run` on 
 | skew | Delay mismatch at 150 Hz, 20 mVpp, abs(mean) + 3 sigma | 10 us | 0.39 us | ff_hot | extracted, mismatch |
 | offset_a | Input-referred offset sigma, channel A | 1 mV | 0.24 mV | ff_hot | extracted, mismatch |
 | offset_b | Input-referred offset sigma, channel B | 1 mV | 0.28 mV | ss_cold | extracted, mismatch |
-| startup | Outputs within 20 mV of VCMP after a 10 us supply ramp | 10 ms | 1.04 ms | ff_hot | extracted |
+| startup | Outputs within 20 mV of VCMP after a 10 us supply ramp, RST_N released 1 ms after it | 10 ms | 1.04 ms | ff_hot | extracted |
 | power | Analog supply power, tt, 1.8 V, 27 C | 12 uW | 6.15 uW | tt | extracted |
 | update | Net update toward D = +400 us in 5 ms, 400 Hz, G = 1 | 1 LSB/4 min | +16 LSB/4 (acc from -2 to +14) | every corner | extracted with co-simulated logic |
 | lock | Test mode, 397 Hz, PDEL = +10, G = 1, mean code of the last 5 ms | 1 code | 0.016 code (mean 10.016) | tt | extracted with co-simulated logic |
 | testmode | Model, test mode, 150 Hz at 100 mVpp, PDEL = +10, G = 4, settled code against 10 | 1 code | 0 code | every corner | model, parameters from extracted |
 | agreement | Model's phase delay at 150 Hz against the transistors' | 3 us | 3.38 us in that run; 0.93 us with the model's corner from the phase at 60 Hz | ff_hot | model against extracted |
-| tracking (stretch) | Model, 60 to 200 Hz noise at D = 0, RMS code error, 20 and 5 mVpp | 0.5 code | 0 code | every corner | model |
+| tracking (stretch) | Model, 60 to 200 Hz noise at D = 0, offsets one sigma apart, RMS code error, 20 and 5 mVpp | 0.5 code | 0 code | every corner | model |
 | logic_bench | Failed checks of the loop bench around the model | 0 | 0 | | RTL and model |
 | logic_reset | Unknown output bits after reset, Icarus | 0 | 0 | | RTL |
 | route | Routing and antenna violations, stock OpenROAD flow, sky130hd | 0 | 0 | | layout of the logic |
